@@ -1,0 +1,140 @@
+Driver notes
+============
+
+The periphery of a port is built from two cells. ``mrf_wdrv`` is a pair of inverter chains that
+drive a line pair, ``q`` in two stages and ``q_n`` in three. ``mrf_wldrv`` is a NAND2 of ``en``
+and ``ph`` followed by three tapered inverters, with one nfet on ``wl`` gated by ``clamp``. The
+phase generator ``mrf_phase`` makes the phases, the precharge lines and the latch resets from
+these two cells and a few kit gates. Every pin enters through a ``sky130_fd_sc_hd__buf_2`` on
+vvdd.
+
+Cells
+-----
+
+==========  ==========================  ===================================================
+Cell        Ports                       Loads it is sized for
+==========  ==========================  ===================================================
+mrf_wdrv    d q q_n vvdd vss            wd and wd_n of a row (16 cells, 16 fF of wire each)
+                                        while the whole row is written, or wwl_n of a
+                                        column (16 selects, 12.8 fF) and one ``en`` input
+mrf_wldrv   en ph clamp wl vvdd vdd vss rwl (16 foot gates, 16 fF), wwl (16 cells, 12.8 fF),
+                                        a phase line (32 ``ph`` inputs, 30 fF) or a
+                                        precharge line (32 precharge gates, 20 fF)
+==========  ==========================  ===================================================
+
+The output inverters of ``mrf_wdrv`` are 32 um pfet and 15 um nfet. The pfet is set by the sag
+of wd while 16 storage nodes are pulled up through their access devices, not by the edge
+rate. ``mrf_wldrv`` ends in 16 um and 6 um. Its ``ph`` input is 0.84 um pfet and 1 um nfet,
+because 32 of them load each phase line. The pfets of ``mrf_wldrv`` have their wells on vdd, so
+the wells stay reverse biased while vvdd is collapsed or ramping.
+
+Phase generator
+---------------
+
+* ``clk`` enters through a buf_2 (``clk_e``). Two replicas of the input path, a buf_2 and an
+  ``mrf_wdrv`` into a dummy pair equal to wd and wd_n, give the delayed clocks ``ck_a`` and
+  ``ck_b``. Each is the ``q_n`` output, the slower one, like wd_n and wwl_n. Port A's replica
+  is fed through an inverter, which gives it one gate more than the data.
+* ``run`` passes a kit latch per port, transparent while that port's phase is off (dlxtn on
+  ``clk_e`` for port A, dlxtp for port B).
+* ``en_a = clk_e & run_a``. ``ph_a`` comes from an ``mrf_wldrv`` on ``en_a`` and ``ck_a``, so it
+  rises with the replica and falls with the early clock. Port B is the same on the inverted
+  clock. The two phases therefore never overlap.
+* ``pch_a_n`` comes from a second ``mrf_wldrv`` on the same inputs, on its own line.
+* ``rst_a`` is ``en_a & !ph_a``, ORed with ``!run & !rel`` and buffered by an ``mrf_wdrv``.
+
+Edges at the first write cycle of the wtr testbench, after the rising clk edge (scratch runs
+of the testbench deck with waveforms written out, schematic):
+
+======================================  ==========  ==========
+Edge (50 % unless noted)                ss          ff
+======================================  ==========  ==========
+ck_a                                    559 ps      367 ps
+ph_b falls                              644 ps      407 ps
+wwl_a_n at 10 % (select settled)        611 ps      482 ps
+pch_a_n                                 768 ps      511 ps
+pch_a_n at 90 %                         799 ps      538 ps
+ph_a                                    784 ps      521 ps
+rwl_a3, wwl_a                           995 ps      663 ps
+half bitline falls                      1211 ps     815 ps
+======================================  ==========  ==========
+
+At ff the reset pulse is 469 to 901 ps on ``rst_a`` and 487 to 822 ps on ``rst_b`` (after the
+falling edge). At ss it was measured on the netlist whose precharge still came from ``en_a``:
+976 to 1415 ps on ``rst_a`` and 1026 to 1408 ps on ``rst_b``.
+
+Results
+-------
+
+All figures are from the schematic, with ``signoff sim signoff/mrf.toml wtr --corner C``.
+
+======  ========  ======  ========  ==========
+Corner  delay_ns  errors  setup_ps  wd_sag_pct
+======  ========  ======  ========  ==========
+tt      0.952     0       225       8.3
+ss      1.323     0       333       8.3
+ff      0.759     0       174       8.5
+======  ========  ======  ========  ==========
+
+``delay_ns`` is from wd at the pin to rd, both at 50 %, in a whole-row write of a 1 that is read
+in the same phase. ``errors`` counts the four reads (the same-phase one, a stored 1 with wd at 0,
+a clear while reading, a stored 0) whose rd is wrong at the end of the phase. ``setup_ps`` is the
+smallest time from the latest of wd, wd_n, wwl_n and the two enables reaching 10 % of their rail
+to the first wordline at 50 %, over the four cycles. ``wd_sag_pct`` is the largest sag of wd
+(writing 1) or wd_n (writing 0) while the row is written.
+
+With wwl_a and wwl_a_n exchanged on the read-stack selects of the cell (fault F1, applied to a
+scratch copy), the stored read of the 1 failed and ``errors`` was 1 at ss. That run used the
+netlist before the precharge line got its own ``mrf_wldrv``.
+
+Design failures
+---------------
+
+Write data sagged under a whole-row write
+   With 12 um output pfets, wd fell to 1.33 V at ss (22 %) and 24 % at ff while 16 cells were
+   written, because the access devices pull charge from wd into 16 storage nodes at 0 in about
+   100 ps. The output pfets went to 32 um and the nfets to 15 um, and the sag is now 8.3 to
+   8.5 %.
+
+Supply node replaced by the parameter
+   In the first wtr runs rd settled at 1.36 V and the storage node of the written row at the
+   same level. ngspice replaces a node named like a parameter (``vdd``) by that parameter on an
+   X line of more than 100 nodes, so the cells and the latch output sat on a floating node
+   ``{vdd}``. The testbench calls its always-on node
+   ``vpwr``, and ``mrf_col`` now lists its supplies first.
+
+Setup margin at ff
+   With ``ph_a`` taken from the replica's ``q`` output, ``setup_ps`` was 102 ps at ff, because
+   wd_n and wwl_n come from the three-stage ``q_n`` side. The phases now come from ``q_n``, and
+   port A's replica has an extra inverter. The margin is 174 ps at ff for 60 ps more delay at
+   ss.
+
+Precharge against select and wordline
+   Precharge released from ``en_a`` ended before the selects settled, which lets a falling
+   wwl_n pull the stack nodes below 0 V. Taken from ``ph_a`` through an ``mrf_wdrv`` it ended
+   after the selects, but its 90 % point was only 24 ps ahead of the wordlines at ff. A copy of
+   the phase driver puts it between the two, 29 ps after the selects and 125 ps before the
+   wordlines at ff.
+
+Reset pulse lost at ss
+   A reset pulse ending at the replica edge instead of the phase was over before the bitlines
+   fell, but port B's pulse was only about 100 ps wide at ss and never reached 50 % on
+   ``rst_b``. The pulse ends at the phase again. Its fall lags the bitline fall by about 200 ps
+   at ss and 90 ps at ff, which the set-dominant latch tolerates (rd is not delayed).
+
+Plain ngspice runs disagree with signoff
+   A copy of the signoff deck run with plain ngspice (no compatibility mode) gave 1.20 ns at tt
+   instead of 0.87 ns, with a ``ph_a`` edge about five times slower. The kit's ngspice init selects
+   ``ngbehavior=hsa``, and with that in ``.spiceinit`` the copy matches signoff exactly. The
+   cause of the difference was not traced. Scratch runs set ``ngbehavior=hsa``.
+
+Open items
+----------
+
+* The clamp was not simulated through a vvdd collapse and ramp. It only has to hold ``wl``
+  against leakage, because ``run`` keeps every ``en`` of a phase driver low whenever ``clamp``
+  is high.
+* Precharge ends 29 ps after the selects settle at ff. The droop testbench should confirm the
+  write dip with these drivers.
+* The setup figure here covers one column. The pattern testbench measures it on the whole
+  array.

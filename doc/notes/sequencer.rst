@@ -1,0 +1,99 @@
+Sequencer and header
+====================
+
+The sequencer (``mrf_seq``) is ten flip-flops on vdd, clocked through one OR2
+gate (``gclk = clk | hold``, ``hold = dis & sleep``). ``dis`` doubles as segment
+0's enable and as the asleep flag, segments 2 and 3 share one flip-flop, and the
+four middle steps of entry and wake are told apart by a two-bit ``step``.
+``run`` is the AND of a rising-edge and a falling-edge register, so it falls at
+the edge that samples sleep and rises half a cycle before the first phase A.
+In the transistor benches it runs in Icarus through d_cosim inside
+``mrf_ctrl``, whose outputs reach the analog blocks through kit buffers on vdd.
+
+The header (``mrf_hdr``) has 1,520 um of hvt pfet at L 0.18 um in four segments
+(20, 150, 675 and 675 um), a 3 um discharge nfet and 5.5 pF of MIM decoupling.
+Segments 1 to 3 open through weak long-channel pull-downs, so their gates fall
+over about 2 ns at tt.
+
+Results
+-------
+
+All figures are from the schematic. Header figures come from
+``signoff sim signoff/mrf.toml hdr --corner C``, the sequencer share from
+``benches/seq_share.py`` with SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP set
+to the corner.
+
+================  ======  ======  ======  ==============================
+Figure            tt      ss      ff      Note
+================  ======  ======  ======  ==============================
+inrush_ma         5.22    6.76    3.28    limit 10, target 8
+inrush0_ma        2.27    1.39    3.28
+inrush1_ma        5.22    6.76    2.59
+inrush2_ma        2.08    1.92    2.10
+seg0_ma           2.47    1.50    3.58    at most 4.5 at ff
+drop_mv           9.8     11.9    8.6     mean, 3.5 mA load
+drop_peak_mv      66      77      60      25 mA, 0.2 ns at phase edges
+vvdd_ready_v      1.80    1.70    1.90    15 ns after the wake edge
+idd_off_ua        0.0007  0.0006  0.0093  budget 1.5 at ff
+seq_ua            0.0063  0.0049  0.27    budget 0.5 at ff, Liberty
+================  ======  ======  ======  ==============================
+
+The header's own vvdd capacitance is 5.8 pF (ss models, nominal capacitors),
+so vvdd carries about 8.8 pF with the 3 pF periphery. The kit's high
+capacitor corner adds about 11 % to the MIM plates, about 9.5 pF in all.
+
+Failures met
+------------
+
+Sequencer over its sleep budget
+   The first version had fifteen flip-flops and Yosys merged ``dis & sleep``
+   into an a21o with clk on B1. The Liberty estimate at ff 1.9 V 105 C was
+   0.62 uA against 0.5 uA (0.38 leakage, 0.25 from the 2.5 fJ that B1 takes
+   each cycle). The outputs now double as state (ten flip-flops), and ``hold``
+   carries a keep attribute so that clk meets pin A of a plain OR2 (0.1 fJ a
+   cycle). The share fell to 0.27 uA.
+
+No reset in co-simulation
+   ivlng sets the module's inputs to 0 before any process runs, so a rst_n
+   that is low from time 0 gives no negedge. Unless a rising clk edge comes
+   while rst_n is still low (the reset branch also runs at a clock edge), the
+   state stays unknown and the output bridges sit at vdd/2. Until the first
+   event d_cosim drives its outputs at 0, which turns the whole header on.
+   A bench must start rst_n high and pull it low after time 0, or hold it low
+   across a rising clk edge. The header bench does the former, so its
+   operating point has vvdd at vdd and it waits for the discharge before the
+   wake.
+
+Segment order reversed
+   The first co-simulated wake opened segment 3 first and drew 26 mA.
+   ivlng hands a vector port over most significant bit first, so the d_cosim
+   output list in ``mrf_ctrl`` names hdr_en_n from bit 3 down to bit 0.
+
+Inrush at ss
+   With segment 1 at 300 um the wake drew 10.6 mA at ss. Segment 0 is limited
+   to 4.5 mA at ff, so it gives only 1.5 mA at ss and vvdd is near 0.75 V when
+   segment 1 opens. Segment 1 was halved to 150 um with half the pull-down,
+   which keeps the gate ramp rate and gives 6.8 mA. Segments 2 and 3 grew to
+   675 um each to keep 1,520 um in all.
+
+Peak load stuck high
+   A PULSE source with zero pulse width stayed at its peak, so the bench load
+   drew 20 mA instead of 3.5 mA and showed a 78 mV drop. The peaks now have a
+   10 ps top.
+
+Sleep current not settled
+   At ff the header current between 110 and 120 ns read 90 nA against 10 nA
+   between 120 and 130 ns, because the segment gates and vvdd still had tails.
+   The bench now runs to 150 ns and prints ``idd_early_ua`` for the window
+   before ``idd_off_ua``. The two agree within 5 % at tt and ff, and within
+   11 % at ss, where both are below 1 nA.
+
+Open points
+-----------
+
+* The d_cosim output delay is a fixed 300 ps (the kit flip-flop's clock to
+  output time at tt) at every corner.
+* A clock buffer between the clk pin and the OR2 would toggle while asleep.
+  The flow must keep the OR2 at the clock root.
+* rst_n must be released away from a rising edge of clk, since its removal
+  time is not checked here.
