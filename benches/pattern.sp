@@ -26,7 +26,9 @@ vsleep sleep_src 0 0
 rsleep sleep_src sleep 200
 
 * CONTROL
-.tran 10p {tstop_ns*1n}
+* A tstep of 10 ps would also cap the internal step at 10 ps through the quiet
+* parts of every phase. The edges keep their short steps through the error control.
+.tran 100p {tstop_ns*1n}
 .control
 run
 set filetype=binary

@@ -24,7 +24,9 @@ vrst rst_n_src 0 pwl(0 {vdd} 0.2n {vdd} 0.28n 0 {reset_ns*1n-40p} 0 {reset_ns*1n
 rrst rst_n_src rst_n 200
 
 * CONTROL
-.tran 10p {tstop_ns*1n}
+* A tstep of 10 ps would also cap the internal step at 10 ps through the quiet
+* parts of every phase. The edges keep their short steps through the error control.
+.tran 100p {tstop_ns*1n}
 .control
 run
 set filetype=binary
