@@ -1,8 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/mrf.toml
-# A whole-macro ngspice run holds about 5.7 GB, so parallel runs follow memory, not cores
-JOBS ?= $(shell awk '/MemTotal/ {n = int($$2 / 6500000); print (n < 1) ? 1 : n}' /proc/meminfo)
+# A whole-macro ngspice run holds about 5.5 GiB, so parallel runs follow memory, not cores
+JOBS ?= $(shell awk '/MemTotal/ {n = int($$2 / 5800000); print (n < 1) ? 1 : n}' /proc/meminfo)
 
 GENERATED := netlist/mrf_array.spice netlist/mrf_top.spice benches/pattern_stim.spice benches/sleep_stim.spice
 

@@ -38,8 +38,9 @@ xd3p g3 b3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4.5 l=0.18 ad=1.31 as=1.31 pd=9
 xd3n g3 b3 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
 
 * DISCHARGE
-* About 1 mA at tt, so 10 pF on vvdd falls to a few mV within about 30 ns of entry
-xdis vvdd dis vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Four 3 um fingers. With one, vvdd fell with a 3.6 ns time constant and the junctions of the
+* header and of the driver wells, all on vdd, drew their displacement current for 30 ns of sleep.
+xdis vvdd dis vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * DECOUPLING
 * Two MIM plates of 37 x 37 um, 5.5 pF nominal and 6.2 pF at the high cap
