@@ -24,6 +24,10 @@ snm_mv           same                                              ff      677 m
 snm_mv, worst    ``snm --samples 30 --at vdd=1.7 --at temp=105``   tt      637 mV
 ===============  ================================================  ======  ============
 
+These runs were made while the drivers and the phase generator were still changing. With the
+final netlists, ``signoff run signoff/mrf.toml -j 3`` gave a dip of 75.1 mV and no droop at ff,
+and a worst hold margin of 624 mV over its 100 samples at tt, 1.7 V and 105 C.
+
 The 30 mismatch samples at 1.7 V and 105 C spread from 637 to 680 mV (sigma 11 mV). The deck
 writes the two butterfly curves, and ``benches/snm_post.py`` runs as the bench's post to find
 the largest square in each lobe.
