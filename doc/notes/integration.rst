@@ -35,15 +35,16 @@ header on for the operating point, and the reset then turns it off before the fi
 Sleep current not settled
 -------------------------
 
-The first whole-macro sleep runs gave 23 uA at tt and 24 uA at ff, falling by a factor of four between
-the two windows of the bench. vvdd fell through the single 3 um discharge nfet with a time constant
-of about 3.6 ns, and the supply current followed vvdd at about 0.4 mA per volt. That is the
+The first whole-macro sleep runs gave 23 uA at tt and 24 uA at ff, falling by a factor of four
+between the two windows of the bench. vvdd fell through the single 3 um discharge nfet with a time
+constant of about 3.6 ns, and the supply current followed vvdd at about 0.4 mA per volt. That is the
 displacement current of the junctions between vvdd and vdd (the header's drains and the drivers'
-wells, which sit on vdd), about 1.4 pF, and not leakage. The discharge device now has four
-fingers. At ff the bench then gives 7.06 uA (6.79 uA from the transistors and 0.27 uA estimated for
-the sequencer from the kit's Liberty), still 24 % lower in the later window, so the current has not
-fully settled in the 30 ns of sleep that the bench allows. The row stays open. The header alone
-settles to 0.009 uA at ff in its own bench, after 55 ns of sleep.
+wells, which sit on vdd), about 1.4 pF, and not leakage. The discharge device now has four fingers.
+The same bench in CI then gives 1.87 uA at tt and 1.59 uA at ss, and at ff 7.06 uA (6.79 uA from the
+transistors and 0.27 uA estimated for the sequencer from the kit's Liberty), still falling by 19 %
+from the earlier window to the later one, so the current has not fully settled in the 30 ns of sleep
+that the bench allows. The row stays open. The header alone settles to 0.009 uA at ff in its own
+bench, after 55 ns of sleep.
 
 CPU time and memory of the whole-macro benches
 ----------------------------------------------
@@ -64,7 +65,8 @@ sleep, ss                   25 min
 ==========================  ======  ==========================================================
 
 The pattern was meant to cost about 20 CPU minutes a corner, and it costs 30 to 41. The whole run
-of CI takes CI_TIME against the 35 minutes planned. We tried three things:
+of CI took 57 minutes with four runs at once (``.ci/run``, 168 CPU minutes) against the 35 minutes
+planned. We tried three things:
 
 - ``set xtrtol=7``. XSPICE devices make ngspice lower ``trtol`` to 1 for the whole circuit. Keeping
   the analog default made the tt pattern about a third faster (39 min against more than 46 min,
@@ -72,6 +74,7 @@ of CI takes CI_TIME against the 35 minutes planned. We tried three things:
 - A transient step of 100 ps instead of 10 ps, which lifts the cap on the internal step in quiet
   parts of each phase. It cut the accepted time points by a factor of 3.7 on the first 25 ns but
   the run time by only 27 %, so most of the time is spent at the edges.
-- Three runs at once instead of four. The run took about 100 minutes, because the 250 MHz run at
-  ss only starts once a slot frees. Four runs need 21.6 GiB of the 23.5 GiB, which leaves little
-  room (one earlier attempt with five runs had ngspice killed), but CI now runs four at a time.
+- Three runs at once instead of four. The 250 MHz run at ss only started after 52 minutes, so the
+  whole run would have taken about 100 minutes; it was stopped there. Four runs need 21.6 GiB of the
+  23.5 GiB, which leaves little room (one earlier attempt with five runs had ngspice killed), but
+  CI now runs four at a time, with 1.5 GiB left free while four whole-macro runs were under way.

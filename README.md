@@ -52,9 +52,8 @@ samples sleep low.
 ## Results
 
 Every figure below is from the schematic (transistor netlists with estimated junctions and wire
-loads), from `signoff run signoff/mrf.toml -j 3` at the corner named, tt 1.8 V 27 C, ss 1.7 V -40 C
-and ff 1.9 V 105 C. Sleep figures at ff come from `signoff sim signoff/mrf.toml sleep --corner ff`
-after the discharge device of the header was widened. Rows that are not met stand in
+loads), from one run of CI (`.ci/run`, which calls `signoff run signoff/mrf.toml -j 4`) at the corner
+named: tt 1.8 V 27 C, ss 1.7 V -40 C and ff 1.9 V 105 C. Rows that are not met stand in
 `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Status |
@@ -67,20 +66,21 @@ after the discharge device of the header was widened. Rows that are not met stan
 | Bitline droop, 16 rwl high, no bit set (mV) | at most 150 at ff | | | 0 | met |
 | Bitline dip, 1 written into a row not read (mV) | at most 150 at ff | | | 75.1 | met |
 | Hold SNM, worst of 100 mismatch samples, 1.7 V 105 C (mV) | at least 200 | 624 | | | met |
-| Setup margin inside the macro (ps) | at least 100 at ss and ff | 154 | 252 | 104 | met |
-| vvdd drop during the pattern (mV) | at most 85 at ss | 114 | 101 | 127 | **open** |
-| Power-down current, data retained (uA) | at most 4 at ff | 23.2 | 28.0 | 7.06 | **open** |
+| Setup margin inside the macro (ps) | at least 100 at ss and ff | 153 | 252 | 105 | met |
+| vvdd drop during the pattern (mV) | at most 85 at ss | 114 | 102 | 127 | **open** |
+| Power-down current, data retained (uA) | at most 4 at ff | 1.87 | 1.59 | 7.06 | **open** |
 | Bits lost over power-down and wake-up | 0 at ff | 0 | 0 | 0 | met |
 | rd held until rel falls after sleep (bits) | 0 | 0 | 0 | 0 | met |
 | Wake-up to the first correct read (ns) | at most 25 | 16.2 | 16.5 | 16.0 | met |
-| Supply inrush peak at wake-up (mA) | at most 10 | 9.53 | 7.69 | 9.87 | met |
+| Supply inrush peak at wake-up (mA) | at most 10 | 9.83 | 7.79 | 9.87 | met |
 | Header inrush into its bench load (mA) | at most 10 | 5.23 | 6.77 | 3.28 | met |
 | Model write-to-read against transistors | 15 % at tt | | | | **open**, no model yet |
 | Sequencer bench, reset test, flow | | | | | **open**, not built yet |
 
-The sleep current at tt and ss is from the run before the discharge device was widened, when vvdd
-still fell with a 3.6 ns time constant and the current had not settled in the bench's window (see
-the integration notes, section "Sleep current not settled"). The pattern at 250 MHz at ss (a stretch row) is printed by CI.
+The power-down current is still falling at the end of the sleep bench's window, so the steady value
+is lower than the figure (integration notes, section "Sleep current not settled"). The pattern at
+250 MHz at ss, a stretch row, is printed by the same run: 0 bits wrong, met. The 2 uA stretch row of
+the power-down current is missed (7.06 uA at ff). CI took 57 minutes on an 8-core machine.
 
 ## Using it
 
