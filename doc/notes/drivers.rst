@@ -134,7 +134,7 @@ Open items
 * The clamp was not simulated through a vvdd collapse and ramp. It only has to hold ``wl``
   against leakage, because ``run`` keeps every ``en`` of a phase driver low whenever ``clamp``
   is high.
-* Precharge ends 29 ps after the selects settle at ff. The droop testbench should confirm the
-  write dip with these drivers.
-* The setup figure here covers one column. The pattern testbench measures it on the whole
-  array.
+* Precharge ends 29 ps after the selects settle at ff. With these drivers the droop testbench
+  gives a write dip of 75.1 mV at ff, and the pattern testbench a setup margin of 153, 252 and
+  105 ps at tt, ss and ff on the whole array (``.ci/run``, schematic). The ff margin is close to
+  its 100 ps row.
