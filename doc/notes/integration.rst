@@ -37,10 +37,11 @@ Sleep current not settled
 
 The first whole-macro sleep runs gave 23 uA at tt and 24 uA at ff, falling by a factor of four
 between the two windows of the bench. vvdd fell through the single 3 um discharge nfet with a time
-constant of about 3.6 ns, and the supply current followed vvdd at about 0.4 mA per volt. That is the
-displacement current of the junctions between vvdd and vdd (the header's drains and the drivers'
-wells, which sit on vdd), about 1.4 pF, and not leakage. The discharge device now has four fingers.
-The same bench in CI then gives 1.87 uA at tt and 1.59 uA at ss, and at ff 7.06 uA (6.79 uA from the
+constant of about 3.6 ns, and the supply current followed vvdd at about 0.4 mA per volt. We read
+this as the displacement current of the junctions between vvdd and vdd (the header's drains and the
+drivers' wells, which sit on vdd), about 1.4 pF, and not leakage, from the ratio of current to the
+slope of vvdd; the nodes were not probed one by one. The discharge device now has four fingers. The
+same bench in CI then gives 1.87 uA at tt and 1.59 uA at ss, and at ff 7.06 uA (6.79 uA from the
 transistors and 0.27 uA estimated for the sequencer from the kit's Liberty), still falling by 19 %
 from the earlier window to the later one, so the current has not fully settled in the 30 ns of sleep
 that the bench allows. The row stays open. The header alone settles to 0.009 uA at ff in its own
@@ -69,8 +70,8 @@ of CI took 57 minutes with four runs at once (``.ci/run``, 168 CPU minutes) agai
 planned. We tried three things:
 
 - ``set xtrtol=7``. XSPICE devices make ngspice lower ``trtol`` to 1 for the whole circuit. Keeping
-  the analog default made the tt pattern about a third faster (39 min against more than 46 min,
-  where the slower run was stopped).
+  the analog default made the tt pattern about a third faster (39 min against more than 46 min of
+  wall time, two runs side by side on a shared machine, where the slower run was stopped).
 - A transient step of 100 ps instead of 10 ps, which lifts the cap on the internal step in quiet
   parts of each phase. It cut the accepted time points by a factor of 3.7 on the first 25 ns but
   the run time by only 27 %, so most of the time is spent at the edges.
