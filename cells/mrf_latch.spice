@@ -19,12 +19,15 @@ xfbp hold x vvdd vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xfbn hold x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT GATE ON VDD
-* rel gates the foot of the nand, so a floating x with rel low finds no path to vss
-xgatex z x vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xgater z rel vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* rel gates the foot of the nand, so a floating x with rel low finds no path to vss. Every pfet
+* on vdd is hvt: in sleep the off output pfet sees the whole supply, and an svt one leaks about
+* 130 nA per um at ff 105 C against about 1 nA for hvt.
+xgatex z x vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xgater z rel vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xgatenx z x nz vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1764 pd=2.26 ps=0.21
 xgatenr nz rel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1764 as=0.2436 pd=0.21 ps=2.26
-* drives 10 fF of pin load and 20 um of wire
-xdrvp q z vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* rd rises through this pfet on a read of 1, so it is widened to keep the svt edge into 10 fF
+* of pin load and 20 um of wire
+xdrvp q z vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xdrvn q z vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
