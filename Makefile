@@ -1,14 +1,16 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/mrf.toml
 # A whole-macro ngspice run holds about 5.5 GiB, so parallel runs follow memory, not cores
 JOBS ?= $(shell awk '/MemTotal/ {n = int($$2 / 5800000); print (n < 1) ? 1 : n}' /proc/meminfo)
 
 GENERATED := netlist/mrf_array.spice netlist/mrf_top.spice benches/pattern_stim.spice benches/sleep_stim.spice
 
-.PHONY: all rtl netlists test pytest signoff sim pending clean
+.PHONY: all rtl netlists layout test pytest signoff sim pending clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 rtl: build/rtl/mrf_seq.vvp
 
@@ -17,6 +19,16 @@ build/rtl/mrf_seq.vvp: rtl/mrf_seq.sv
 	iverilog -g2012 -o $@ $<
 
 netlists: $(GENERATED)
+
+layout: build/layout/mrf_halfcol.gds
+
+# The script exits non-zero on any Tcl error, and the old GDS is removed first, so a failed
+# Magic run stops make instead of leaving a stale layout for sign-off.
+build/layout/mrf_halfcol.gds: layout/mrf_halfcol.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/mrf_halfcol.tcl </dev/null >build/layout/mrf_halfcol.log 2>&1 || { tail -20 build/layout/mrf_halfcol.log; exit 1; }
+	test -s $@
 
 netlist/mrf_array.spice netlist/mrf_top.spice: netlist/generate.py
 	$(PYTHON) netlist/generate.py
@@ -29,6 +41,7 @@ pytest: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run signoff/halfcol.toml -j $(JOBS)
 
 pending:
 	@echo "== signoff/pending =="

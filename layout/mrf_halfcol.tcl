@@ -1,0 +1,534 @@
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mrf_halfcol.tcl
+
+set top mrf_halfcol
+set output build/layout/mrf_halfcol.gds
+set device_count 0
+array set device_origin {}
+
+# FLOOR PLAN
+# Port A is drawn at x < 0 and port B is its mirror image. The periphery spans y = 0 to
+# periphery_height, and row 7 of the cells sits directly above it.
+set cell_height 4.65
+set periphery_height 15.8
+set column_top [expr {$periphery_height + 8 * $cell_height}]
+set edge 4.1
+
+# cell rows, from the cell's bottom rail
+set foot_y 0.95
+set stack_y 1.84
+set pad_y 2.39
+set write_y 3.105
+set write_n_y 4.075
+set pull_up_y 3.59
+array set track {rwl_b 0.3 rwl_a 0.95 wd_b 1.65 wd_a 2.35 wd_a_n 3.65 wd_b_n 4.3}
+
+# column lines, at |x|
+set bitline_x 1.48
+set rwl_x 1.86
+set wwl_n_x 2.24
+set wwl_x 2.78
+set wd_x 3.32
+
+# GEOMETRY
+proc u {value} {
+    return [format "%.3fum" [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+proc mcon {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
+
+proc via1 {x y {direction v}} {
+    set dx [expr {$direction eq "h" ? 0.16 : 0.13}]
+    set dy [expr {$direction eq "h" ? 0.13 : 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    rect m2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+# met2 stub from a pad to a met3 line, as wide as the vias where they nearly meet
+proc drop {x y line_y} {
+    via1 $x $y
+    wire m2 [expr {abs($line_y - $y) < 0.6 ? 0.28 : 0.14}] $x $y $x $line_y
+    via2 $x $line_y
+}
+
+proc tap {kind x y} {
+    set implant [expr {$kind eq "p" ? "psd" : "nsd"}]
+    rect $implant [expr {$x - 0.205}] [expr {$y - 0.145}] [expr {$x + 0.205}] [expr {$y + 0.145}]
+    rect ${kind}sc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+}
+
+# li stub from a diffusion contact to a met1 track
+proc stub {x y1 y2} {
+    rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
+
+# Internal series nodes are left uncontacted, as the schematics draw them: the contact that
+# the generator puts there is erased with its li.
+proc uncontact {x y w} {
+    box [u [expr {$x - 0.135}]] [u [expr {$y - $w / 2 - 0.02}]] [u [expr {$x + 0.135}]] [u [expr {$y + $w / 2 + 0.02}]]
+    erase li
+}
+
+# DEVICES
+# The generators draw at the origin of the edit cell, so each kind of device is drawn once in
+# a cell of its own, then placed by its gate centre and flattened into the top cell. No subcell
+# is left, so no GDS cell can be mistaken for a listed schematic cell.
+proc device {kind w l x y pads {gate_to_pad ""}} {
+    global top device_count device_origin
+    set name [format "dev_%s_%03d_%03d_%s" $kind [expr {round($w * 100)}] [expr {round($l * 100)}] $pads]
+    if {$gate_to_pad ne ""} {
+        append name [format "_%03d" [expr {round($gate_to_pad * 1000)}]]
+    }
+    if {![info exists device_origin($name)]} {
+        switch $kind {
+            n {set generator sky130_fd_pr__nfet_01v8; set gate nfet}
+            p {set generator sky130_fd_pr__pfet_01v8; set gate pfet}
+            h {set generator sky130_fd_pr__pfet_01v8_hvt; set gate pfethvt}
+        }
+        load $name -quiet
+        set p [sky130::${generator}_defaults]
+        dict set p w $w
+        dict set p l $l
+        dict set p guard 0
+        dict set p viasrc 0
+        dict set p viadrn 0
+        dict set p viagate 0
+        dict set p topc [expr {[string first t $pads] >= 0}]
+        dict set p botc [expr {[string first b $pads] >= 0}]
+        if {$gate_to_pad ne ""} {
+            dict set p gate_to_polycont $gate_to_pad
+        }
+        sky130::${generator}_draw $p
+        select top cell
+        select clear
+        select area $gate
+        set b [select bbox]
+        select clear
+        set device_origin($name) [list [expr {([lindex $b 0] + [lindex $b 2]) * 0.0025}] \
+            [expr {([lindex $b 1] + [lindex $b 3]) * 0.0025}]]
+        load $top
+    }
+    lassign $device_origin($name) gx gy
+    box 0 0 0 0
+    getcell $name child [u $gx] [u $gy] parent [u $x] [u $y]
+    incr device_count
+    identify device$device_count
+    flatten -doinplace device$device_count
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    label $name c $layer
+    port make
+}
+
+# BIT CELL
+# One port of a cell. s is -1 for port A and 1 for port B, y0 the cell's bottom rail.
+proc cell_port {y0 s port row} {
+    global cell_height foot_y stack_y pad_y write_y write_n_y track bitline_x rwl_x wwl_n_x wwl_x wd_x
+    set X [list apply {{s v} {expr {$s * $v}}} $s]
+    set Y [list apply {{y0 v} {expr {$y0 + $v}}} $y0]
+
+    # read stack: bitline, data device on q, select on wwl_n, select on wwl, data device on
+    # wd, bitline, with the two-finger foot on rwl below the shared node of the selects
+    foreach {x w gpc} {1.7 0.55 "" 2.24 0.42 0.34 2.78 0.42 0.34 3.32 0.55 ""} {
+        device n $w 0.15 [{*}$X $x] [{*}$Y $stack_y] t $gpc
+    }
+    device n 0.42 0.15 [{*}$X 2.24] [{*}$Y $foot_y] b
+    device n 0.42 0.15 [{*}$X 2.78] [{*}$Y $foot_y] b
+    uncontact [{*}$X 1.97] [{*}$Y $stack_y] 0.55
+    uncontact [{*}$X 3.05] [{*}$Y $stack_y] 0.55
+    rect li [{*}$X 2.425] [{*}$Y $foot_y] [{*}$X 2.595] [{*}$Y $stack_y]
+
+    # bitline, at both ends of the stack
+    mcon [{*}$X $bitline_x] [{*}$Y $stack_y]
+    mcon [{*}$X 3.54] [{*}$Y $stack_y]
+    rect m1 [{*}$X 1.35] [{*}$Y [expr {$stack_y - 0.16}]] [{*}$X 3.655] [{*}$Y [expr {$stack_y + 0.16}]]
+    via1 [{*}$X $bitline_x] [{*}$Y $stack_y]
+
+    # wwl_n and wwl
+    mcon [{*}$X $wwl_n_x] [{*}$Y $pad_y]
+    via1 [{*}$X $wwl_n_x] [{*}$Y $pad_y] h
+    mcon [{*}$X $wwl_x] [{*}$Y $pad_y]
+    via1 [{*}$X $wwl_x] [{*}$Y $pad_y] h
+    mcon [{*}$X $wwl_x] [{*}$Y [expr {$write_y + 0.485}]]
+    via1 [{*}$X $wwl_x] [{*}$Y [expr {$write_y + 0.485}]] h
+
+    # rwl on both fingers of the foot
+    rect li [{*}$X 2.075] [{*}$Y 0.38] [{*}$X 2.945] [{*}$Y 0.55]
+    mcon [{*}$X 2.51] [{*}$Y 0.465]
+    rect m1 [{*}$X 1.73] [{*}$Y 0.305] [{*}$X 2.625] [{*}$Y 0.625]
+    drop [{*}$X $rwl_x] [{*}$Y 0.465] [{*}$Y $track(rwl_$port)]
+    pin rwl_$port$row m3 -3.9 [{*}$Y [expr {$track(rwl_$port) - 0.15}]] -3.6 [{*}$Y [expr {$track(rwl_$port) + 0.15}]]
+
+    # wd on the bypass data device and the write access device
+    mcon [{*}$X $wd_x] [{*}$Y $pad_y]
+    via1 [{*}$X $wd_x] [{*}$Y $pad_y] h
+    mcon [{*}$X 3.015] [{*}$Y $write_y]
+    via1 [{*}$X $wd_x] [{*}$Y $write_y]
+    rect m1 [{*}$X 2.9] [{*}$Y [expr {$write_y - 0.145}]] [{*}$X 3.45] [{*}$Y [expr {$write_y + 0.145}]]
+    wire m2 0.28 [{*}$X $wd_x] [{*}$Y [expr {min($pad_y, $track(wd_$port))}]] [{*}$X $wd_x] [{*}$Y [expr {max($write_y, $track(wd_$port))}]]
+    via2 [{*}$X $wd_x] [{*}$Y $track(wd_$port)]
+    pin wd_$port$row m3 -3.9 [{*}$Y [expr {$track(wd_$port) - 0.15}]] -3.6 [{*}$Y [expr {$track(wd_$port) + 0.15}]]
+
+    # wd_n
+    mcon [{*}$X 3.015] [{*}$Y $write_n_y]
+    rect m1 [{*}$X 2.9] [{*}$Y [expr {$write_n_y - 0.145}]] [{*}$X 3.45] [{*}$Y [expr {$write_n_y + 0.145}]]
+    drop [{*}$X $wd_x] [{*}$Y $write_n_y] [{*}$Y $track(wd_${port}_n)]
+    pin wd_${port}_n$row m3 -3.9 [{*}$Y [expr {$track(wd_${port}_n) - 0.15}]] -3.6 [{*}$Y [expr {$track(wd_${port}_n) + 0.15}]]
+
+    # q on the stored-bit data device
+    mcon [{*}$X 1.7] [{*}$Y $pad_y]
+    rect m1 [{*}$X 1.585] [{*}$Y [expr {$pad_y - 0.145}]] [{*}$X 1.815] [{*}$Y $write_y]
+
+    # vss of the foot
+    rect li [{*}$X 1.6] [{*}$Y [expr {$foot_y - 0.23}]] [{*}$X 2.105] [{*}$Y [expr {$foot_y + 0.085}]]
+    rect li [{*}$X 1.6] [{*}$Y 0] [{*}$X 1.77] [{*}$Y $foot_y]
+    rect li [{*}$X 2.915] [{*}$Y [expr {$foot_y - 0.23}]] [{*}$X 3.45] [{*}$Y [expr {$foot_y + 0.085}]]
+    rect li [{*}$X 3.28] [{*}$Y 0] [{*}$X 3.45] [{*}$Y $foot_y]
+
+    # vss of the storage nfet, which port A has beside its wd device and port B beside wd_n
+    set storage_y [expr {$port eq "a" ? $write_y : $write_n_y}]
+    rect li [{*}$X 1.4] [{*}$Y [expr {$storage_y - 0.085}]] [{*}$X 2.03] [{*}$Y [expr {$storage_y + 0.085}]]
+    rect li [{*}$X 1.4] [{*}$Y $storage_y] [{*}$X 1.57] [{*}$Y $cell_height]
+}
+
+proc bit_cell {y0 row} {
+    global write_y write_n_y pull_up_y edge
+    cell_port $y0 -1 a $row
+    cell_port $y0 1 b $row
+    set Y [list apply {{y0 v} {expr {$y0 + $v}}} $y0]
+
+    # STORAGE AND WRITE DEVICES
+    # Port A has wd-q at the lower row and port B wd-q at the upper row, so q and qb each run
+    # on one straight met1 bar across the cell.
+    device n 0.42 0.18 -2.78 [{*}$Y $write_y] t
+    device n 0.42 0.30 -2.24 [{*}$Y $write_y] t
+    device n 0.42 0.18 -2.78 [{*}$Y $write_n_y] b
+    device n 0.42 0.18 2.78 [{*}$Y $write_y] t
+    device n 0.42 0.18 2.78 [{*}$Y $write_n_y] b
+    device n 0.42 0.30 2.24 [{*}$Y $write_n_y] b
+    device h 0.42 0.15 -0.27 [{*}$Y $pull_up_y] t
+    device h 0.42 0.15 0.27 [{*}$Y $pull_up_y] b
+
+    # q
+    rect m1 -2.65 [{*}$Y [expr {$write_y - 0.19}]] 2.65 [{*}$Y [expr {$write_y + 0.145}]]
+    mcon -2.535 [{*}$Y $write_y]
+    mcon 2.545 [{*}$Y $write_y]
+    mcon 0.27 [{*}$Y [expr {$pull_up_y - 0.53}]]
+    rect li -0.575 [{*}$Y [expr {$write_y - 0.085}]] -0.405 [{*}$Y $pull_up_y]
+    mcon -0.49 [{*}$Y $write_y]
+    rect li 2.155 [{*}$Y [expr {$write_y + 0.06}]] 2.63 [{*}$Y [expr {$write_y + 0.23}]]
+    rect li 2.155 [{*}$Y [expr {$write_y + 0.06}]] 2.405 [{*}$Y [expr {$write_y + 0.485}]]
+
+    # qb
+    rect m1 -2.65 [{*}$Y [expr {$write_n_y - 0.145}]] 2.65 [{*}$Y [expr {$write_n_y + 0.19}]]
+    mcon -2.545 [{*}$Y $write_n_y]
+    mcon 2.535 [{*}$Y $write_n_y]
+    mcon -0.27 [{*}$Y [expr {$pull_up_y + 0.53}]]
+    rect li 0.405 [{*}$Y $pull_up_y] 0.575 [{*}$Y [expr {$write_n_y + 0.085}]]
+    mcon 0.49 [{*}$Y $write_n_y]
+    rect li -2.405 [{*}$Y [expr {$write_y + 0.485}]] -2.155 [{*}$Y [expr {$write_n_y - 0.06}]]
+    rect li -2.63 [{*}$Y [expr {$write_n_y - 0.23}]] -2.155 [{*}$Y [expr {$write_n_y - 0.06}]]
+
+    # vdd and the n-well tap
+    mcon 0 [{*}$Y $pull_up_y]
+    via1 0 [{*}$Y $pull_up_y]
+    tap n 0 [{*}$Y 1.5]
+    mcon 0 [{*}$Y 1.5]
+    via1 0 [{*}$Y 1.5]
+
+    rail $y0
+}
+
+proc rail {y} {
+    global edge
+    rect li [expr {-$edge}] [expr {$y - 0.085}] $edge [expr {$y + 0.085}]
+    rect m1 [expr {-$edge - 0.13}] [expr {$y - 0.16}] [expr {$edge + 0.13}] [expr {$y + 0.16}]
+    foreach x {-3.7 -2.5 -1.2 1.2 2.5 3.7} {
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+    foreach x {-3.7 -1.2 1.2 3.7} {
+        tap p $x $y
+    }
+    via1 [expr {-$edge}] $y
+    via1 $edge $y
+}
+
+# PERIPHERY
+# Precharge and keeper at the bottom, the latch core above them, the output stage on vdd at
+# the top. Each latch's set inputs sit side by side on shared poly pads, bl_top at |x| 0.94 and
+# bl_bot at 1.48, with the same via stack on each.
+proc periphery_port {s port} {
+    global periphery_height
+    set X [list apply {{s v} {expr {$s * $v}}} $s]
+    set pch_line [expr {$port eq "a" ? 0.0 : 0.65}]
+    set rst_line [expr {$port eq "a" ? 7.6 : 8.25}]
+
+    # PRECHARGE AND KEEPER
+    device n 0.42 0.15 [{*}$X 2.875] 1.5 t
+    device p 0.84 0.15 [{*}$X 0.54] 2.725 b
+    device p 0.42 1.0 [{*}$X 2.0] 2.515 b
+    device p 0.42 0.15 [{*}$X 2.875] 2.515 b
+
+    # sense nfet: vss to the rail, kb up through lane 3.02
+    stub [{*}$X 2.655] 0 1.3
+    tap p [{*}$X 2.655] 0
+    stub [{*}$X 3.095] 0.5 1.3
+    mcon [{*}$X 3.095] 0.5
+    via1 [{*}$X 3.02] 0.5
+    wire m2 0.14 [{*}$X 3.02] 0.5 [{*}$X 3.02] 3.05
+    # sense gates on bl_top
+    mcon [{*}$X 2.875] 1.985
+    wire m1 0.23 [{*}$X 2.875] 1.05 [{*}$X 2.875] 1.985
+    wire m1 0.29 [{*}$X 0.94] 1.05 [{*}$X 2.875] 1.05
+    via1 [{*}$X 0.94] 1.05
+    # precharge gate
+    mcon [{*}$X 0.54] 1.985
+    drop [{*}$X 0.54] 1.985 $pch_line
+    # precharge source, joined to the vvdd tap at the centre
+    stub [{*}$X 0.32] 3.15 4.01
+    # precharge and keeper drains on bl_top
+    stub [{*}$X 0.76] 3.15 3.55
+    stub [{*}$X 1.355] 2.73 3.55
+    mcon [{*}$X 0.76] 3.55
+    mcon [{*}$X 1.355] 3.55
+    wire m1 0.29 [{*}$X 0.76] 3.55 [{*}$X 1.355] 3.55
+    via1 [{*}$X 0.94] 3.55
+    # sense pfet and keeper sources
+    stub [{*}$X 2.65] 2.73 4.01
+    mcon [{*}$X 2.65] 4.01
+    # sense pfet drain on kb
+    stub [{*}$X 3.095] 2.73 3.05
+    mcon [{*}$X 3.095] 3.05
+    via1 [{*}$X 3.02] 3.05
+    wire m1 0.29 [{*}$X 2.0] 3.05 [{*}$X 3.095] 3.05
+
+    # LATCH CORE
+    foreach {x w y} {0.94 0.84 5.62 1.48 0.84 5.62 2.48 0.42 5.83 3.02 0.42 5.83 3.56 0.42 5.83} {
+        device p $w 0.15 [{*}$X $x] $y t
+    }
+    foreach x {0.94 1.48 2.48 3.02 3.56} {
+        device n 0.42 0.15 [{*}$X $x] 6.845 b
+    }
+    uncontact [{*}$X 1.21] 6.845 0.42
+    uncontact [{*}$X 2.75] 5.83 0.42
+
+    # set inputs
+    foreach x {0.94 1.48} {
+        mcon [{*}$X $x] 6.36
+        via1 [{*}$X $x] 6.36
+    }
+    # pull-up contacts to vvdd, x and hold
+    foreach x {0.72 1.70} { stub [{*}$X $x] 4.01 5.2 ; mcon [{*}$X $x] 4.01 }
+    stub [{*}$X 3.29] 4.01 5.61
+    mcon [{*}$X 3.29] 4.01
+    stub [{*}$X 1.21] 4.93 5.2
+    stub [{*}$X 2.26] 4.93 5.61
+    mcon [{*}$X 1.21] 4.93
+    mcon [{*}$X 2.26] 4.93
+    stub [{*}$X 3.78] 4.47 5.61
+    mcon [{*}$X 3.78] 4.47
+    # x: pull-ups, the feedback gates and the lane to the output stage
+    wire m1 0.29 [{*}$X 0.4] 4.93 [{*}$X 3.56] 4.93
+    via1 [{*}$X 0.4] 4.93
+    mcon [{*}$X 3.56] 6.36
+    wire m1 0.23 [{*}$X 3.56] 4.93 [{*}$X 3.56] 6.36
+    # hold: both feedback drains and the hold gates, through lane 2.48
+    wire m1 0.29 [{*}$X 2.48] 4.47 [{*}$X 3.78] 4.47
+    via1 [{*}$X 2.48] 4.47
+    mcon [{*}$X 2.48] 6.36
+    via1 [{*}$X 2.48] 6.36
+    wire m2 0.14 [{*}$X 2.48] 4.47 [{*}$X 2.48] 7.35
+    via1 [{*}$X 2.48] 7.35
+    wire m1 0.29 [{*}$X 2.48] 7.35 [{*}$X 3.78] 7.35
+    mcon [{*}$X 3.78] 7.35
+    stub [{*}$X 3.78] 7.0 7.35
+    # rst
+    mcon [{*}$X 3.02] 6.36
+    drop [{*}$X 3.02] 6.36 $rst_line
+    # n2
+    mcon [{*}$X 1.70] 6.845
+    mcon [{*}$X 2.75] 6.845
+    wire m1 0.29 [{*}$X 1.70] 6.845 [{*}$X 2.75] 6.845
+    # pull-down contacts: x to lane 0.4, vss to the rail of the channel
+    stub [{*}$X 0.72] 7.0 7.81
+    mcon [{*}$X 0.72] 7.81
+    wire m1 0.29 [{*}$X 0.4] 7.81 [{*}$X 0.72] 7.81
+    via1 [{*}$X 0.4] 7.81
+    foreach x {2.26 3.29} { stub [{*}$X $x] 7.0 8.27 ; mcon [{*}$X $x] 8.27 ; tap p [{*}$X $x] 8.27 }
+    wire m2 0.14 [{*}$X 0.4] 4.93 [{*}$X 0.4] 10.645
+
+    # OUTPUT STAGE
+    foreach x {0.5 1.04 2.04} {
+        device n 0.84 0.15 [{*}$X $x] 9.95 t
+    }
+    device h 0.64 0.15 [{*}$X 0.5] 11.285 b
+    device h 0.64 0.15 [{*}$X 1.04] 11.285 b
+    device h 2.5 0.15 [{*}$X 2.04] 12.215 b
+    uncontact [{*}$X 0.77] 9.95 0.84
+
+    # pull-down contacts: z, vss and rd
+    stub [{*}$X 0.28] 9.19 9.6
+    mcon [{*}$X 0.28] 9.19
+    wire m1 0.29 [{*}$X 0.28] 9.19 [{*}$X 2.04] 9.19
+    foreach x {1.26 1.82} { stub [{*}$X $x] 8.27 9.6 ; mcon [{*}$X $x] 8.27 }
+    tap p [{*}$X 1.26] 8.27
+    stub [{*}$X 2.26] 8.73 9.6
+    mcon [{*}$X 2.26] 8.73
+    wire m1 0.29 [{*}$X 2.02] 8.73 [{*}$X 2.26] 8.73
+    via1 [{*}$X 2.02] 8.73
+    # gates: x from its lane, rel from its line, z from both drains
+    mcon [{*}$X 0.5] 10.645
+    via1 [{*}$X 0.4] 10.645
+    mcon [{*}$X 1.04] 10.645
+    drop [{*}$X 1.04] 10.645 14.26
+    mcon [{*}$X 2.04] 10.645
+    wire m1 0.23 [{*}$X 2.04] 9.19 [{*}$X 2.04] 13.8
+    # pull-up contacts: vdd, z and rd
+    stub [{*}$X 0.28] 11.6 14.72
+    foreach x {1.26 2.26} { stub [{*}$X $x] [expr {$x < 2 ? 11.6 : 13.46}] 14.72 ; mcon [{*}$X $x] 14.72 }
+    stub [{*}$X 0.77] 11.6 13.8
+    mcon [{*}$X 0.77] 13.8
+    wire m1 0.29 [{*}$X 0.77] 13.8 [{*}$X 2.04] 13.8
+    stub [{*}$X 1.82] 13.46 14.26
+    mcon [{*}$X 1.82] 14.26
+    wire m1 0.29 [{*}$X 1.82] 14.26 [{*}$X 2.02] 14.26
+    via1 [{*}$X 2.02] 14.26
+    wire m2 0.14 [{*}$X 2.02] -0.15 [{*}$X 2.02] 14.26
+
+    # BITLINES
+    # bl_top leaves the column at |x| 1.48 and steps to 0.94 above the latch, where bl_bot
+    # takes 1.48 down to the other half column.
+    wire m2 0.14 [{*}$X 0.94] 1.05 [{*}$X 0.94] 8.0
+    wire m2 0.14 [{*}$X 0.94] 8.0 [{*}$X 1.48] 8.0
+    wire m2 0.14 [{*}$X 1.48] 8.0 [{*}$X 1.48] $periphery_height
+    wire m2 0.14 [{*}$X 1.48] -0.15 [{*}$X 1.48] 6.36
+
+    pin bl_${port}_bot m2 [{*}$X 1.41] -0.15 [{*}$X 1.55] 0.1
+    pin rd_$port m2 [{*}$X 1.95] -0.15 [{*}$X 2.09] 0.1
+    pin pch_${port}_n m3 -3.9 [expr {$pch_line - 0.15}] -3.6 [expr {$pch_line + 0.15}]
+    pin rst_$port m3 -3.9 [expr {$rst_line - 0.15}] -3.6 [expr {$rst_line + 0.15}]
+}
+
+proc periphery {} {
+    global edge periphery_height
+    periphery_port -1 a
+    periphery_port 1 b
+
+    # keeper gates on kb
+    foreach s {-1 1} {
+        mcon [expr {$s * 2.0}] 1.985
+        wire m1 0.23 [expr {$s * 2.0}] 1.985 [expr {$s * 2.0}] 3.05
+    }
+
+    # supplies
+    rail 0
+    rect li -0.405 3.925 0.405 4.095
+    wire m1 0.29 -3.29 4.01 3.29 4.01
+    tap n 0 4.01
+    mcon 0 4.01
+    via1 0 4.01
+    via2 0 4.01
+    wire m1 0.29 [expr {-$edge}] 8.27 $edge 8.27
+    via1 [expr {-$edge}] 8.27
+    via1 $edge 8.27
+    rect li -0.365 14.635 0.365 14.805
+    wire m1 0.29 -2.26 14.72 2.26 14.72
+    tap n 0 14.72
+    mcon 0 14.72
+    via1 0 14.72
+
+    # lines across the periphery
+    foreach y {0.0 0.65 4.01 7.6 8.25 14.26} {
+        wire m3 0.3 [expr {-$edge}] $y $edge $y
+    }
+
+    # write wordlines step outward to pass the periphery
+    foreach s {-1 1} {
+        wire m2 0.14 [expr {$s * 2.24}] 15.1 [expr {$s * 3.4}] 15.1
+        wire m2 0.14 [expr {$s * 3.4}] -0.15 [expr {$s * 3.4}] 15.1
+        wire m2 0.14 [expr {$s * 2.78}] 15.4 [expr {$s * 3.7}] 15.4
+        wire m2 0.14 [expr {$s * 3.7}] -0.15 [expr {$s * 3.7}] 15.4
+    }
+
+    pin vvdd m3 -3.9 3.86 -3.6 4.16
+    pin rel m3 -3.9 14.11 -3.6 14.41
+}
+
+# DRAW
+proc draw {} {
+    global top output periphery_height cell_height column_top edge
+    global bitline_x wwl_n_x wwl_x
+    load $top
+
+    periphery
+    for {set row 0} {$row < 8} {incr row} {
+        bit_cell [expr {$periphery_height + (7 - $row) * $cell_height}] $row
+    }
+    rail $column_top
+
+    # lines along the column
+    set top_y [expr {$column_top + 0.3}]
+    foreach s {-1 1} {
+        wire m2 0.14 [expr {$s * $bitline_x}] $periphery_height [expr {$s * $bitline_x}] $top_y
+        wire m2 0.14 [expr {$s * $wwl_n_x}] 15.1 [expr {$s * $wwl_n_x}] $top_y
+        wire m2 0.14 [expr {$s * $wwl_x}] 15.4 [expr {$s * $wwl_x}] $top_y
+        wire m2 0.28 [expr {$s * $edge}] -0.15 [expr {$s * $edge}] $top_y
+    }
+    wire m2 0.14 0 14.72 0 $top_y
+    for {set row 0} {$row < 8} {incr row} {
+        set y0 [expr {$periphery_height + (7 - $row) * $cell_height}]
+        foreach y {0.3 0.95 1.65 2.35 3.65 4.3} {
+            wire m3 0.3 [expr {-$edge}] [expr {$y0 + $y}] $edge [expr {$y0 + $y}]
+        }
+    }
+
+    # N-WELLS
+    # The generators' own wells also cover the gate pads, which the shared pads between p and n
+    # rows cannot allow, so they are replaced by one well on vvdd and one on vdd.
+    select top cell
+    erase nwell
+    rect nwell [expr {-$edge - 0.01}] 2.085 [expr {$edge + 0.01}] 6.26
+    rect nwell -2.585 10.745 2.585 13.7
+    rect nwell -0.85 10.745 0.85 $top_y
+
+    set pin_y [expr {$top_y - 0.25}]
+    pin wwl_a m2 [expr {-$wwl_x - 0.07}] $pin_y [expr {-$wwl_x + 0.07}] $top_y
+    pin wwl_a_n m2 [expr {-$wwl_n_x - 0.07}] $pin_y [expr {-$wwl_n_x + 0.07}] $top_y
+    pin wwl_b m2 [expr {$wwl_x - 0.07}] $pin_y [expr {$wwl_x + 0.07}] $top_y
+    pin wwl_b_n m2 [expr {$wwl_n_x - 0.07}] $pin_y [expr {$wwl_n_x + 0.07}] $top_y
+    pin vdd m2 -0.07 $pin_y 0.07 $top_y
+    pin vss m2 [expr {-$edge - 0.14}] $pin_y [expr {-$edge + 0.14}] $top_y
+
+    select top cell
+    file mkdir [file dirname $output]
+    gds write $output
+}
+
+if {[catch draw message]} {
+    puts stderr "mrf_halfcol.tcl: $message"
+    exit 1
+}
+quit -noprompt
