@@ -2,13 +2,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIG := signoff/mrf.toml
 # A whole-macro ngspice run holds about 5.5 GiB, so parallel runs follow memory, not cores
 JOBS ?= $(shell awk '/MemTotal/ {n = int($$2 / 5800000); print (n < 1) ? 1 : n}' /proc/meminfo)
 
 GENERATED := netlist/mrf_array.spice netlist/mrf_top.spice benches/pattern_stim.spice benches/sleep_stim.spice
 
-.PHONY: all rtl netlists layout test pytest signoff sim pending clean
+.PHONY: all rtl netlists layout plot test pytest signoff sim pending clean
 
 all: rtl netlists layout
 
@@ -29,6 +30,10 @@ build/layout/mrf_halfcol.gds: layout/mrf_halfcol.tcl
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/mrf_halfcol.tcl </dev/null >build/layout/mrf_halfcol.log 2>&1 || { tail -20 build/layout/mrf_halfcol.log; exit 1; }
 	test -s $@
+
+# The picture is committed; it is redrawn only on request.
+plot: build/layout/mrf_halfcol.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/mrf_halfcol.gds doc/mrf_halfcol_layout.png
 
 netlist/mrf_array.spice netlist/mrf_top.spice: netlist/generate.py
 	$(PYTHON) netlist/generate.py

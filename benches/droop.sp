@@ -178,14 +178,14 @@ crd_b rd_b 0 14f
 
 * Every cell holds 0. Row 5's foot and branch nodes start at 0 V, as a read leaves them, which
 * is the worst start for its write.
-.ic v(xcol.xh.xc0.q)=0 v(xcol.xh.xc0.qb)={vdd}
-.ic v(xcol.xh.xc1.q)=0 v(xcol.xh.xc1.qb)={vdd}
-.ic v(xcol.xh.xc2.q)=0 v(xcol.xh.xc2.qb)={vdd}
-.ic v(xcol.xh.xc3.q)=0 v(xcol.xh.xc3.qb)={vdd}
-.ic v(xcol.xh.xc4.q)=0 v(xcol.xh.xc4.qb)={vdd}
-.ic v(xcol.xh.xc5.q)=0 v(xcol.xh.xc5.qb)={vdd}
-.ic v(xcol.xh.xc6.q)=0 v(xcol.xh.xc6.qb)={vdd}
-.ic v(xcol.xh.xc7.q)=0 v(xcol.xh.xc7.qb)={vdd}
+.ic v(xcol.xh.xc0_q)=0 v(xcol.xh.xc0_qb)={vdd}
+.ic v(xcol.xh.xc1_q)=0 v(xcol.xh.xc1_qb)={vdd}
+.ic v(xcol.xh.xc2_q)=0 v(xcol.xh.xc2_qb)={vdd}
+.ic v(xcol.xh.xc3_q)=0 v(xcol.xh.xc3_qb)={vdd}
+.ic v(xcol.xh.xc4_q)=0 v(xcol.xh.xc4_qb)={vdd}
+.ic v(xcol.xh.xc5_q)=0 v(xcol.xh.xc5_qb)={vdd}
+.ic v(xcol.xh.xc6_q)=0 v(xcol.xh.xc6_qb)={vdd}
+.ic v(xcol.xh.xc7_q)=0 v(xcol.xh.xc7_qb)={vdd}
 .ic v(xcol.xc8.q)=0 v(xcol.xc8.qb)={vdd}
 .ic v(xcol.xc9.q)=0 v(xcol.xc9.qb)={vdd}
 .ic v(xcol.xc10.q)=0 v(xcol.xc10.qb)={vdd}
@@ -194,8 +194,8 @@ crd_b rd_b 0 14f
 .ic v(xcol.xc13.q)=0 v(xcol.xc13.qb)={vdd}
 .ic v(xcol.xc14.q)=0 v(xcol.xc14.qb)={vdd}
 .ic v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdd}
-.ic v(xcol.xh.xc5.nqa)=0 v(xcol.xh.xc5.nwa)=0 v(xcol.xh.xc5.nfa)=0
-.ic v(xcol.xh.xlatch_a.x)=0 v(xcol.xh.xlatch_a.hold)={vdd} v(xcol.xh.xlatch_b.x)=0 v(xcol.xh.xlatch_b.hold)={vdd}
+.ic v(xcol.xh.xc5_nqa)=0 v(xcol.xh.xc5_nwa)=0 v(xcol.xh.xc5_nfa)=0
+.ic v(xcol.xh.xlatch_a_x)=0 v(xcol.xh.xlatch_a_hold)={vdd} v(xcol.xh.xlatch_b_x)=0 v(xcol.xh.xlatch_b_hold)={vdd}
 
 * PROBES
 .save v(xcol.xh.bl_a_top) v(xcol.bl_a_bot) v(vvdd)

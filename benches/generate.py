@@ -33,8 +33,9 @@ def dut():
 
 
 def cell_node(row, column, node):
-    half = f"xh.xc{row}" if row < 8 else f"xc{row}"
-    return f"v(xdut.xarr.xcol{column}.{half}.{node})"
+    # The drawn half column is simulated from its flat extracted netlist, where xc3/q is xc3_q.
+    cell = f"xh.xc{row}_{node}" if row < 8 else f"xc{row}.{node}"
+    return f"v(xdut.xarr.xcol{column}.{cell})"
 
 
 def initial_state():

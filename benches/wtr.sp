@@ -172,9 +172,9 @@ xrowcell15 wwl_other wwl_other_n wd_a3 wd_a_n3 rwl_a3 vvdd vss vvdd vss vvdd vss
 
 * initial state
 * every cell holds 0, every latch is reset and every bitline precharged
-.ic v(xcol.xh.xc0.q)=0 v(xcol.xh.xc0.qb)={vdd} v(xcol.xh.xc1.q)=0 v(xcol.xh.xc1.qb)={vdd} v(xcol.xh.xc2.q)=0 v(xcol.xh.xc2.qb)={vdd}
-.ic v(xcol.xh.xc3.q)=0 v(xcol.xh.xc3.qb)={vdd} v(xcol.xh.xc4.q)=0 v(xcol.xh.xc4.qb)={vdd} v(xcol.xh.xc5.q)=0 v(xcol.xh.xc5.qb)={vdd}
-.ic v(xcol.xh.xc6.q)=0 v(xcol.xh.xc6.qb)={vdd} v(xcol.xh.xc7.q)=0 v(xcol.xh.xc7.qb)={vdd} v(xcol.xc8.q)=0 v(xcol.xc8.qb)={vdd}
+.ic v(xcol.xh.xc0_q)=0 v(xcol.xh.xc0_qb)={vdd} v(xcol.xh.xc1_q)=0 v(xcol.xh.xc1_qb)={vdd} v(xcol.xh.xc2_q)=0 v(xcol.xh.xc2_qb)={vdd}
+.ic v(xcol.xh.xc3_q)=0 v(xcol.xh.xc3_qb)={vdd} v(xcol.xh.xc4_q)=0 v(xcol.xh.xc4_qb)={vdd} v(xcol.xh.xc5_q)=0 v(xcol.xh.xc5_qb)={vdd}
+.ic v(xcol.xh.xc6_q)=0 v(xcol.xh.xc6_qb)={vdd} v(xcol.xh.xc7_q)=0 v(xcol.xh.xc7_qb)={vdd} v(xcol.xc8.q)=0 v(xcol.xc8.qb)={vdd}
 .ic v(xcol.xc9.q)=0 v(xcol.xc9.qb)={vdd} v(xcol.xc10.q)=0 v(xcol.xc10.qb)={vdd} v(xcol.xc11.q)=0 v(xcol.xc11.qb)={vdd}
 .ic v(xcol.xc12.q)=0 v(xcol.xc12.qb)={vdd} v(xcol.xc13.q)=0 v(xcol.xc13.qb)={vdd} v(xcol.xc14.q)=0 v(xcol.xc14.qb)={vdd}
 .ic v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdd} v(xrowcell1.q)=0 v(xrowcell1.qb)={vdd} v(xrowcell2.q)=0 v(xrowcell2.qb)={vdd}
@@ -183,13 +183,12 @@ xrowcell15 wwl_other wwl_other_n wd_a3 wd_a_n3 rwl_a3 vvdd vss vvdd vss vvdd vss
 .ic v(xrowcell9.q)=0 v(xrowcell9.qb)={vdd} v(xrowcell10.q)=0 v(xrowcell10.qb)={vdd} v(xrowcell11.q)=0 v(xrowcell11.qb)={vdd}
 .ic v(xrowcell12.q)=0 v(xrowcell12.qb)={vdd} v(xrowcell13.q)=0 v(xrowcell13.qb)={vdd} v(xrowcell14.q)=0 v(xrowcell14.qb)={vdd}
 .ic v(xrowcell15.q)=0 v(xrowcell15.qb)={vdd}
-.ic v(xcol.xh.xlatch_a.x)=0 v(xcol.xh.xlatch_a.hold)={vdd} v(xcol.xh.xlatch_b.x)=0 v(xcol.xh.xlatch_b.hold)={vdd}
+.ic v(xcol.xh.xlatch_a_x)=0 v(xcol.xh.xlatch_a_hold)={vdd} v(xcol.xh.xlatch_b_x)=0 v(xcol.xh.xlatch_b_hold)={vdd}
 .ic v(xrst_a_load.x)=0 v(xrst_a_load.hold)={vdd} v(xrst_b_load.x)=0 v(xrst_b_load.hold)={vdd}
 .ic v(xcol.xh.bl_a_top)={vdd} v(xcol.bl_a_bot)={vdd} v(xcol.xh.bl_b_top)={vdd} v(xcol.bl_b_bot)={vdd}
-.ic v(xphase.xrun_a.a_560_47#)={vdd} v(xphase.xrun_b.a_560_47#)={vdd}
 
 * PROBES
-.save v(wd_pin) v(rd_a) v(rwl_a3) v(wwl_a) v(wwl_a_n) v(wd_a3) v(wd_a_n3) v(we_en) v(xrow3.re_in) v(xcol.xh.xc3.q)
+.save v(wd_pin) v(rd_a) v(rwl_a3) v(wwl_a) v(wwl_a_n) v(wd_a3) v(wd_a_n3) v(we_en) v(xrow3.re_in) v(xcol.xh.xc3_q)
 
 * CONTROL
 .control

@@ -437,11 +437,11 @@ proc periphery {} {
     periphery_port -1 a
     periphery_port 1 b
 
-    # keeper gates on kb
-    foreach s {-1 1} {
-        mcon [expr {$s * 2.0}] 1.985
-        wire m1 0.23 [expr {$s * 2.0}] 1.985 [expr {$s * 2.0}] 3.05
-    }
+    # keeper gates, up to the kb track of each port
+    mcon -2.0 1.985
+    wire m1 0.23 -2.0 1.985 -2.0 3.05
+    mcon 2.0 1.985
+    wire m1 0.23 2.0 1.985 2.0 3.05
 
     # supplies
     rail 0

@@ -28,14 +28,12 @@ xpch_a_bot bl_a_bot pch_a_n vvdd vss mrf_pch
 xpch_b_bot bl_b_bot pch_b_n vvdd vss mrf_pch
 
 * WIRE LOADS
-* The top half bitlines are inner nets of xh, reached by their hierarchical names, because
-* the drawn half column must carry no capacitors of its own.
-cbl_a_top xh.bl_a_top vss 6.4f
-cbl_b_top xh.bl_b_top vss 6.4f
+* Estimates for the bottom half only: the top half is simulated from its extracted layout,
+* which carries its own bitline and write wordline wiring.
 cbl_a_bot bl_a_bot vss 6.4f
 cbl_b_bot bl_b_bot vss 6.4f
-cwwl_a wwl_a vss 12.8f
-cwwl_a_n wwl_a_n vss 12.8f
-cwwl_b wwl_b vss 12.8f
-cwwl_b_n wwl_b_n vss 12.8f
+cwwl_a wwl_a vss 6.4f
+cwwl_a_n wwl_a_n vss 6.4f
+cwwl_b wwl_b vss 6.4f
+cwwl_b_n wwl_b_n vss 6.4f
 .ends
