@@ -1,6 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mrf_halfcol.tcl
-
 set top mrf_halfcol
 set output build/layout/mrf_halfcol.gds
 set device_count 0
@@ -164,7 +161,7 @@ proc cell_port {y0 s port row} {
     # bitline, at both ends of the stack
     mcon [{*}$X $bitline_x] [{*}$Y $stack_y]
     mcon [{*}$X 3.54] [{*}$Y $stack_y]
-    rect m1 [{*}$X 1.35] [{*}$Y [expr {$stack_y - 0.16}]] [{*}$X 3.655] [{*}$Y [expr {$stack_y + 0.16}]]
+    rect m1 [{*}$X 1.35] [{*}$Y [expr {$stack_y - 0.07}]] [{*}$X 3.655] [{*}$Y [expr {$stack_y + 0.07}]]
     via1 [{*}$X $bitline_x] [{*}$Y $stack_y]
 
     # wwl_n and wwl
@@ -479,7 +476,7 @@ proc periphery {} {
 
 # DRAW
 proc draw {} {
-    global top output periphery_height cell_height column_top edge
+    global top output periphery_height cell_height column_top edge track
     global bitline_x wwl_n_x wwl_x
     load $top
 
@@ -500,7 +497,7 @@ proc draw {} {
     wire m2 0.14 0 14.72 0 $top_y
     for {set row 0} {$row < 8} {incr row} {
         set y0 [expr {$periphery_height + (7 - $row) * $cell_height}]
-        foreach y {0.3 0.95 1.65 2.35 3.65 4.3} {
+        foreach {name y} [array get track] {
             wire m3 0.3 [expr {-$edge}] [expr {$y0 + $y}] $edge [expr {$y0 + $y}]
         }
     }
