@@ -218,8 +218,9 @@ proc bit_cell {y0 row} {
     set Y [list apply {{y0 v} {expr {$y0 + $v}}} $y0]
 
     # STORAGE AND WRITE DEVICES
-    # Port A has wd-q at the lower row and port B wd-q at the upper row, so q and qb each run
-    # on one straight met1 bar across the cell.
+    # Both ports write q from the lower row and qb from the upper row, so q and qb each run on
+    # one straight met1 bar across the cell. The storage nfet of q sits on port A's side and
+    # that of qb on port B's side.
     device n 0.42 0.18 -2.78 [{*}$Y $write_y] t
     device n 0.42 0.30 -2.24 [{*}$Y $write_y] t
     device n 0.42 0.18 -2.78 [{*}$Y $write_n_y] b
