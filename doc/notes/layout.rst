@@ -128,7 +128,7 @@ droop.dip_write_mv       same, before the half column was drawn  ff      schemat
 
 DRC is the kit's KLayout deck and Magic's full rules. LVS matches 184 devices (200 before the
 foot fingers are merged) and 64 ports. The planted fault F3 (the keeper gate of port B wired to
-bl_b_top) is caught by lvs. The whole run took 3.1 CPU minutes, almost all of it the wtr bench.
+bl_b_top) is caught by lvs. The whole run took 195 CPU seconds, almost all of it the wtr bench.
 
 The extracted read is 0.38 ns slower than the schematic at ss. Copies of the wtr deck of each
 signoff run, with probes added on the half column (ngspice, ss), split it as follows:
