@@ -1,6 +1,9 @@
 * Same-phase write to read through the bypass, then stored reads, on one column with schematic drivers
 
 * INCLUDES
+.include cells/mrf_wdrv.spice
+.include cells/mrf_wldrv.spice
+.include cells/mrf_hdr.spice
 .include netlist/mrf_halfcol.spice
 .include netlist/mrf_col.spice
 .include netlist/mrf_phase.spice

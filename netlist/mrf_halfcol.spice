@@ -1,3 +1,6 @@
+.include ../cells/mrf_cell.spice
+.include ../cells/mrf_pch.spice
+.include ../cells/mrf_latch.spice
 .subckt mrf_halfcol wwl_a wwl_a_n wwl_b wwl_b_n wd_a0 wd_a1 wd_a2 wd_a3 wd_a4 wd_a5 wd_a6 wd_a7
 + wd_a_n0 wd_a_n1 wd_a_n2 wd_a_n3 wd_a_n4 wd_a_n5 wd_a_n6 wd_a_n7 rwl_a0 rwl_a1 rwl_a2 rwl_a3
 + rwl_a4 rwl_a5 rwl_a6 rwl_a7 wd_b0 wd_b1 wd_b2 wd_b3 wd_b4 wd_b5 wd_b6 wd_b7 wd_b_n0 wd_b_n1
