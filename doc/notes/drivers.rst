@@ -11,16 +11,16 @@ vvdd.
 Cells
 -----
 
-==========  ==========================  ===================================================
-Cell        Ports                       Loads it is sized for
-==========  ==========================  ===================================================
-mrf_wdrv    d q q_n vvdd vss            wd and wd_n of a row (16 cells, 16 fF of wire each)
-                                        while the whole row is written, or wwl_n of a
-                                        column (16 selects, 12.8 fF) and one ``en`` input
-mrf_wldrv   en ph clamp wl vvdd vdd vss rwl (16 foot gates, 16 fF), wwl (16 cells, 12.8 fF),
-                                        a phase line (32 ``ph`` inputs, 30 fF) or a
-                                        precharge line (32 precharge gates, 20 fF)
-==========  ==========================  ===================================================
+==========  ============================  ===================================================
+Cell        Ports                         Loads it is sized for
+==========  ============================  ===================================================
+mrf_wdrv    d q q_n vvdd vss              wd and wd_n of a row (16 cells, 16 fF of wire each)
+                                          while the whole row is written, or wwl_n of a
+                                          column (16 selects, 12.8 fF) and one ``en`` input
+mrf_wldrv   en ph clamp wl vvdd vdd vss   rwl (16 foot gates, 16 fF), wwl (16 cells, 12.8 fF),
+                                          a phase line (32 ``ph`` inputs, 30 fF) or a
+                                          precharge line (32 precharge gates, 20 fF)
+==========  ============================  ===================================================
 
 The output inverters of ``mrf_wdrv`` are 32 um pfet and 15 um nfet. The pfet is set by the sag
 of wd while 16 storage nodes are pulled up through their access devices, not by the edge
