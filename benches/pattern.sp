@@ -28,7 +28,11 @@ rsleep sleep_src sleep 200
 * CONTROL
 * A tstep of 10 ps would also cap the internal step at 10 ps through the quiet
 * parts of every phase. The edges keep their short steps through the error control.
-.tran 100p {tstop_ns*1n}
+* The operating point is skipped. ngspice applies each .ic in every operating-point
+* iteration by scanning a whole matrix row, which cost 4.5 CPU minutes here for the
+* 512 storage nodes. The cells start from their .ic and every other node settles
+* during the reset and the wake-up, 17.5 ns before the first access.
+.tran 100p {tstop_ns*1n} uic
 .control
 run
 set filetype=binary
