@@ -44,9 +44,13 @@ benches/pattern_stim.spice benches/sleep_stim.spice: benches/generate.py benches
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# The CPU time of each run includes every simulation it starts, which CI must keep
+# within 180 minutes in all.
+TIMED = /usr/bin/time -f "CPU time of $(1): %U s user, %S s system, %e s wall"
+
 signoff: all
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
-	$(SIGNOFF) run signoff/halfcol.toml -j $(JOBS)
+	$(call TIMED,signoff/mrf.toml) $(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(call TIMED,signoff/halfcol.toml) $(SIGNOFF) run signoff/halfcol.toml -j $(JOBS)
 
 pending:
 	@echo "== signoff/pending =="
