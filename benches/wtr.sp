@@ -17,6 +17,7 @@
 .param cwire_phase=30f    $ 150 um
 .param cwire_pch=20f      $ 100 um
 .param cwire_rst=16f      $ 80 um
+.param hdr_share=0.0625   $ one column of 16
 .func tk(k) {(tstart_ns + k*tclk_ns)*1e-9}
 .func ton(k) {tk(k) + (tlaunch_ns - tedge_ns/2)*1e-9}
 .func toff(k) {tk(k) + (tlaunch_ns + tedge_ns/2)*1e-9}
@@ -39,7 +40,6 @@
 * The always-on node is not called vdd, because ngspice substitutes the parameter vdd for a
 * node of that name on an X line of more than about 100 nodes (the column's).
 vsupply vpwr 0 {vdd}
-vvirtual vvdd 0 {vdd}
 
 * clock
 * edges centred on each tk, high for phase A
@@ -81,9 +81,21 @@ xrelbuf rel_pin vss vss vpwr vpwr rel sky130_fd_sc_hd__buf_2
 vclamp clamp_source 0 0
 rclamp clamp_source clamp_pin {rsource}
 xclampbuf clamp_pin vss vss vpwr vpwr clamp sky130_fd_sc_hd__buf_2
+ven_n en_n_source 0 0
+ren_n en_n_source en_n_pin {rsource}
+xen_nbuf en_n_pin vss vss vpwr vpwr en_n sky130_fd_sc_hd__buf_2
+vdis dis_source 0 0
+rdis dis_source dis_pin {rsource}
+xdisbuf dis_pin vss vss vpwr vpwr dis sky130_fd_sc_hd__buf_2
 vground vss 0 0
 
 * DEVICE UNDER TEST
+
+* header share
+* vvdd comes from a sixteenth of mrf_hdr, every segment on and the discharge off, so that the
+* header's drop under one column's load is part of the delay. ngspice passes m only to nested
+* instances that carry an m of their own, which the hdr_share bench checks for the decoupling.
+xhdr en_n en_n en_n en_n dis vpwr vvdd vss mrf_hdr m={hdr_share}
 
 * row drivers, one per row of the column
 .subckt wtr_row wd_pin re_pin ph_a clamp wd wd_n rwl vvdd vpwr vss
@@ -191,9 +203,13 @@ xrowcell15 wwl_other wwl_other_n wd_a3 wd_a_n3 rwl_a3 vvdd vss vvdd vss vvdd vss
 * PROBES
 .save v(wd_pin) v(rd_a) v(rwl_a3) v(wwl_a) v(wwl_a_n) v(wd_a3) v(wd_a_n3) v(we_en) v(xrow3.re_in) v(xcol.xh.xc3.q)
 
+* header drop
+.save v(vvdd)
+
 * CONTROL
 .control
-tran 5p $&tstop
+* A 10 ps step cap moves delay_ns by 4 ps against a 2 ps cap and takes half the time of 5 ps.
+tran 5p $&tstop 0 10p
 * write to read, cycle 1
 meas tran t_write_read trig v(wd_pin) val=$&vhalf rise=1 td=$&tcycle1 targ v(rd_a) val=$&vhalf rise=1 td=$&tcycle1
 
@@ -249,5 +265,10 @@ echo "errors = $&errors"
 echo "setup_ps = $&setup_ps"
 let wd_sag_pct = 100*(1 - (wd_min_cycle1 + wd_n_min_cycle3 - abs(wd_min_cycle1 - wd_n_min_cycle3))/2/(2*vhalf))
 echo "wd_sag_pct = $&wd_sag_pct"
+
+* header drop, cycles 1 to 4
+meas tran vvdd_min min v(vvdd) from=$&tcycle1 to=$&tstop
+let vvdd_drop_mv = (2*vhalf - vvdd_min)*1e3
+echo "vvdd_drop_mv = $&vvdd_drop_mv"
 .endc
 .end
