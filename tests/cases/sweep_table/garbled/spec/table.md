@@ -1,0 +1,2 @@
+| Row | Limit | Worst | Unit | Where | Status |
+| Hold margin | at least 200 | 512 | mV | hot | met on the schematic |

@@ -1,0 +1,3 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Hold margin | at least 200 | 512 | mV | hot | 512 | 512 | waived |
