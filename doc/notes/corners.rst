@@ -1,0 +1,199 @@
+Corners and mismatch
+====================
+
+CI runs every bench at three corners (tt 1.8 V 27 C, ss 1.7 V -40 C with the high resistor and
+capacitor corner, ff 1.9 V 105 C with the low one) and a few fixed-seed mismatch samples where
+matching matters. The crossings of the supply and temperature ranges, the skewed corners sf and fs,
+the MIM plates against the opposite transistor corner and the whole-macro pattern under mismatch
+run outside CI, through ``sweeps/mrf_sweeps.toml``. That configuration includes
+``signoff/mrf.toml`` and adds the corners, a row for the hold margin without mismatch, and a
+second name for the pattern bench whose rows carry samples. Every figure in these notes comes from
+the schematic (transistor netlists with estimated junctions and wire loads).
+
+Write-to-read through the header
+--------------------------------
+
+The wtr testbench takes vvdd from a sixteenth of ``mrf_hdr``: the cell itself, instantiated with
+``m = 0.0625``, every segment on and the discharge off, its enables and ``dis`` coming from kit
+buffers on the always-on supply behind 100 Ohm. The share follows the cell when its segments are
+resized. The ``hdr_share`` testbench checks it against the whole header, with vvdd held by a source
+at vdd for the on-resistance and capacitance (1 MHz) and at 0 V for the saturation current.
+
+=======  ========  ========  ==========  ==========  ========  ===========  =================
+Corner   Ron       Ron       Isat        Isat        C whole   C share      C share, plates
+         whole     share     whole       share                 (as drawn)   with m=1
+=======  ========  ========  ==========  ==========  ========  ===========  =================
+tt       2.76 Ohm  44.2 Ohm  187.4 mA    11.71 mA    7.69 pF   5.66 pF      0.480 pF
+ss       3.34 Ohm  53.4 Ohm  113.8 mA    7.11 mA     8.39 pF   6.32 pF      0.524 pF
+ff       2.44 Ohm  39.0 Ohm  272.0 mA    17.00 mA    6.37 pF   4.98 pF      0.402 pF
+=======  ========  ========  ==========  ==========  ========  ===========  =================
+
+The figures are from ``signoff sim sweeps/mrf_sweeps.toml hdr_share --corner C``. The last column
+comes from a scratch copy of the project in which the two MIM plates of ``mrf_hdr`` carry ``m=1``.
+The segments and the discharge scale by exactly 16. The plates do not, so the share carries
+nearly the whole header's decoupling (see the design failures below).
+
+``signoff sim signoff/mrf.toml wtr --corner C`` gives:
+
+======  ========================  ========  ======  ========  ============
+Corner  vvdd                      delay_ns  errors  setup_ps  vvdd_drop_mv
+======  ========================  ========  ======  ========  ============
+tt      ideal source              0.957     0       225
+tt      header share, as drawn    1.043     0       244       133
+tt      header share, plates m=1  1.060     0       245       155
+ss      ideal source              1.330     0       333
+ss      header share, as drawn    1.475     0       374       119
+ss      header share, plates m=1  1.502     0       383       137
+ff      ideal source              0.768     0       174
+ff      header share, as drawn    0.835     0       183       160
+ff      header share, plates m=1  0.845     0       148       190
+======  ========================  ========  ======  ========  ============
+
+``vvdd_drop_mv`` is the largest fall of vvdd below vdd over the four cycles. The lines marked
+plates m=1 come from the scratch copy above. The ideal-source lines come from the deck before the
+header was added, whose transient step was capped at 5 ps. The deck now caps it at 10 ps. On the
+scratch copy at ss, ``delay_ns`` reads 1.4983, 1.4991, 1.5018 and 1.5108 ns with caps of 2, 5, 10
+and 25 ps, for 345, 173, 102 and 62 CPU-s. The share as drawn adds 145 ps at ss, and 172 ps once
+the plates scale, well inside the 2.0 ns limit. Every read stays correct.
+
+Note that the testbench hangs the phase generator, the loads of every column's phase and precharge
+lines and a whole row's write driver on the one-column share. In the macro these are shared by 16
+columns, so the share's drop (137 mV at ss) exceeds the whole macro's in the pattern (101 mV at
+ss), and the figure errs on the slow side.
+
+Mismatch in CI
+--------------
+
+Four project rows of ``signoff/mrf.toml`` run three fixed-seed samples each, beside the nominal run
+(``signoff sim signoff/mrf.toml wtr droop``, seeds 1 to 3).
+
+==========================  ======  ========  ==============================  ==================
+Row                         Corner  Nominal   Samples 1, 2, 3                 Worst sample
+==========================  ======  ========  ==============================  ==================
+write_to_read_mismatch      ss      1.475 ns  1.485, 1.430, 1.493 ns          1.493 ns (3)
+column_function_mismatch    ss      0         0, 0, 0                         0
+bitline_droop_mismatch      ff      0 mV      0, 0, 0 mV                      0 mV
+write_dip_mismatch          ff      75.1 mV   76.8, 76.8, 68.0 mV             76.8 mV (1)
+==========================  ======  ========  ==============================  ==================
+
+The samples also gave ``setup_ps`` of 369, 355 and 380 ps in the wtr testbench. A wtr run takes
+about 90 CPU-s at ss and a droop run about 28 CPU-s at ff, so the six samples add about 6 CPU
+minutes to CI. The 10 ps step cap of the wtr deck saves 1.4 of them, for a net of about 4.6 CPU
+minutes. We chose three samples because CI's simulations were already near their 180 CPU-minute
+cap.
+
+Crossings
+---------
+
+``make crossings`` runs the shortest testbench of each block (wtr, droop, snm, hdr) once at each
+crossing, with ``signoff sim sweeps/mrf_sweeps.toml wtr droop snm hdr --corner C --samples 0``,
+and the whole-macro sleep testbench at ff 1.9 V -40 C for the inrush. Each row is judged at the
+crossing against its own limit. The hold margin at a crossing is one run with no mismatch at the
+crossing's own supply and temperature. The sf and fs crossings use the typical resistor and
+capacitor corner, ff the low one and ss the high one, except the last two lines, which pair the
+MIM plates with the opposite transistor corner.
+
+==============  =====================  ======================
+Corner          Process, vdd, temp     Resistor and capacitor
+==============  =====================  ======================
+ff_1v7_hot      ff, 1.7 V, 105 C       low
+ff_1v9_cold     ff, 1.9 V, -40 C       low
+ss_1v7_hot      ss, 1.7 V, 105 C       high
+sf_1v7_cold     sf, 1.7 V, -40 C       typical
+fs_1v7_cold     fs, 1.7 V, -40 C       typical
+sf_1v9_hot      sf, 1.9 V, 105 C       typical
+fs_1v9_hot      fs, 1.9 V, 105 C       typical
+ff_cap_high     ff, 1.9 V, 105 C       high
+ss_cap_low      ss, 1.7 V, -40 C       low
+==============  =====================  ======================
+
+Block testbenches (table written by ``benches/sweep_table.py``, schematic):
+
+===========  =============  =============  ===============  =========  =============  ================
+Corner       write_to_read  bitline_droop  column_function  write_dip  header_inrush  hold_snm_nominal
+===========  =============  =============  ===============  =========  =============  ================
+ff_1v7_hot   1.0077         0              0                76.452     2.961          634.6
+ff_1v9_cold  0.75121        0              0                66.607     3.7746         735.1
+ss_1v7_hot   1.4899         0              0                100.65     5.1207         681.9
+sf_1v7_cold  1.2104         0              0                77.037     6.6543         581.9
+fs_1v7_cold  1.1866         0              0                72.445     5.4907         748.7
+sf_1v9_hot   0.95119        0              0                85.144     4.8283         669.6
+fs_1v9_hot   1.0204         0              0                96.733     3.1937         720.4
+ff_cap_high  0.83261        0              0                75.137     3.9681         677.3
+ss_cap_low   1.4798         0              0                81.16      5.9672         665.3
+===========  =============  =============  ===============  =========  =============  ================
+
+================  ============  ====
+Row               Limit         Unit
+================  ============  ====
+write_to_read     at most 2     ns
+bitline_droop     at most 150   mV
+column_function   at most 0     bits
+write_dip         at most 150   mV
+header_inrush     at most 10    mA
+hold_snm_nominal  at least 200  mV
+================  ============  ====
+
+Every block row is met at every crossing. The wtr testbench ran with the header share as drawn
+(plates not scaled). Its smallest ``setup_ps`` was 148 ps at ff_1v9_cold and its largest drop of
+vvdd 157 mV at ff_1v9_cold and sf_1v9_hot. The 36 runs took 20.6 CPU minutes.
+
+Two cases are worse at a crossing than at the CI corner that stands for them:
+
+* ``write_dip`` is largest at ss 1.7 V 105 C (100.7 mV) and fs 1.9 V 105 C (96.7 mV), against
+  75.1 mV at ff 1.9 V 105 C, where its row is judged.
+* ``write_to_read`` is slowest at ss 1.7 V 105 C (1.490 ns), against 1.475 ns at ss 1.7 V -40 C.
+
+The whole-macro sleep testbench at ff 1.9 V -40 C
+(``signoff sim sweeps/mrf_sweeps.toml sleep --corner ff_1v9_cold --samples 0``, schematic):
+
+=================  =============  ===============  =========  ==============  =================  ==========
+Corner             sleep_current  sleep_retention  wake_time  inrush          sleep_current_2ua  sleep_hold
+=================  =============  ===============  =========  ==============  =================  ==========
+sleep_ff_1v9_cold  1.4343         0                15.896     11.358, missed  1.4343             0
+=================  =============  ===============  =========  ==============  =================  ==========
+
+The inrush row is missed at this crossing: 11.36 mA against 10 mA, at the second wake step
+(``inrush1_ma``, 3.01 and 3.03 mA at the other two). The sleep current is shown for completeness,
+since its rows are specified at 105 C. It had not settled (``settle_pct`` 57 %, 2.25 uA in the
+earlier window). The run took 51.4 CPU minutes.
+
+Pattern under mismatch
+----------------------
+
+``make mismatch`` runs the whole-macro pattern with two fixed-seed mismatch samples (seeds 1 and 2)
+at ss and at ff, one ``signoff sim sweeps/mrf_sweeps.toml pattern_mismatch --corner C`` per
+corner. The bench is the pattern deck and its post under a second name, so that only the rows that
+carry samples run it: every sample must read back the pattern without error, check all 256 cells
+and keep a setup margin of 100 ps. ``JOBS`` sets the whole-macro runs at once (each holds about
+5.5 GiB) and ``MISMATCH_CORNERS`` narrows the corners. signoff takes either no samples or at least
+two, so the smallest run is two samples at one corner.
+
+Design failures
+---------------
+
+Header share carried the whole decoupling
+   The first share of the header in the wtr testbench was ``mrf_hdr`` with ``m = 0.0625``. Its
+   segments and discharge scaled by 16, but its capacitance on vvdd was 5.66 pF against 7.69 pF
+   for the whole header at tt. ngspice passes an instance's ``m`` down only to nested instances
+   that carry an ``m`` of their own, and the two MIM plates and the slow gate drivers of
+   ``mrf_hdr`` carry none. A small deck of nested capacitors behaves the same. With ``m=1`` on
+   the plates, in a scratch copy, the share's capacitance is 0.480 pF and the wtr delay at ss
+   rises from 1.475 ns to 1.502 ns. The fix is an explicit ``m=1`` on the plates and gate
+   drivers of ``mrf_hdr``, which leaves the whole header unchanged. Until then the wtr figure
+   leaves out about 30 ps at ss.
+
+Inrush at ff 1.9 V -40 C
+   The sleep testbench peaks at 11.36 mA, 1.4 ns after segment 1 is enabled, while clk is steady
+   and vvdd rises from 1.08 V to 1.85 V. Segment 0 has brought vvdd only to 1.07 V in the 5 ns
+   of the first step, so segment 1 opens on 0.8 V of headroom with cold fast devices. The
+   current that the periphery draws during the ramp was not separated from the charging
+   current. The header testbench gives 3.77 mA at the same crossing, so its load stands for much
+   less than what the macro's vvdd draws in the first wake step. The header is not changed in
+   these sweeps, and the crossing stays missed.
+
+Sleep testbench past its time-out
+   At ff 1.9 V -40 C the sleep testbench ran past its 45-minute time-out (43.6 CPU minutes, no
+   figure), against 21 minutes at ff 1.9 V 105 C. The sweeps configuration sets
+   ``patience = 3``, and the run then finished in 51.4 CPU minutes. The cause of the longer run
+   was not traced.
