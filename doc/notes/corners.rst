@@ -169,6 +169,32 @@ and keep a setup margin of 100 ps. ``JOBS`` sets the whole-macro runs at once (e
 5.5 GiB) and ``MISMATCH_CORNERS`` narrows the corners. signoff takes either no samples or at least
 two, so the smallest run is two samples at one corner.
 
+``make mismatch MISMATCH_CORNERS=ss JOBS=1`` has been run once, at ss. Seed 1 gave the figures
+below (its post output, schematic). The run of seed 2 was killed by the kernel's out-of-memory
+killer after about 45 CPU minutes, while other whole-macro runs shared the machine, so signoff
+judged every row as not measured and the target's table reads:
+
+======  =================  ======================  =====================
+Corner  function_mismatch  cells_covered_mismatch  setup_margin_mismatch
+======  =================  ======================  =====================
+ss      no value           no value                no value
+======  =================  ======================  =====================
+
+=======  ==========  =============  ==========  ============  ===============
+Corner   Seed        errors         cells       vvdd_drop_mv  setup_margin_ps
+                                    checked
+=======  ==========  =============  ==========  ============  ===============
+ss       nominal     0              256         102           252
+ss       1           0              256         100.5         231.6
+ss       2           killed
+=======  ==========  =============  ==========  ============  ===============
+
+The nominal line is from CI's run of ``signoff/mrf.toml``. Seed 1 also gave 3.89 mW. The make
+run took 101 CPU minutes in all, so seed 1 took about 55 on a loaded machine, against 41 for the
+nominal pattern at ss. The full set (two seeds at ss and two at ff) is four whole-macro runs of
+45 to 55 CPU minutes each, about 3.5 CPU hours: ``make mismatch JOBS=1`` takes that long on one
+core and 5.5 GiB.
+
 Design failures
 ---------------
 
