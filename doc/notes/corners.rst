@@ -175,7 +175,7 @@ killer after about 45 CPU minutes, while other whole-macro runs shared the machi
 judged every row as not measured and the target's table reads:
 
 ======  =================  ======================  =====================
-Corner  function_mismatch  cells_covered_mismatch  setup_margin_mismatch
+Corner  function_mismatch  cells_checked_mismatch  setup_margin_mismatch
 ======  =================  ======================  =====================
 ss      no value           no value                no value
 ======  =================  ======================  =====================
