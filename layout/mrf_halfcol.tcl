@@ -13,18 +13,20 @@ set edge 4.1
 
 # cell rows, from the cell's bottom rail
 set foot_y 0.95
+set nfa_y 1.27
 set stack_y 1.84
 set pad_y 2.39
 set write_y 3.105
+set write_pad_y 3.59
 set write_n_y 4.075
 set pull_up_y 3.59
 array set track {rwl_b 0.3 rwl_a 0.95 wd_b 1.65 wd_a 2.35 wd_a_n 3.65 wd_b_n 4.3}
 
 # column lines, at |x|
-set bitline_x 1.48
-set rwl_x 1.86
-set wwl_n_x 2.24
-set wwl_x 2.78
+set bitline_x 2.51
+set rwl_x 1.7
+set wwl_n_x 1.0
+set wwl_x 3.68
 set wd_x 3.32
 
 # GEOMETRY
@@ -143,67 +145,92 @@ proc pin {name layer x1 y1 x2 y2} {
 # BIT CELL
 # One port of a cell. s is -1 for port A and 1 for port B, y0 the cell's bottom rail.
 proc cell_port {y0 s port row} {
-    global cell_height foot_y stack_y pad_y write_y write_n_y track bitline_x rwl_x wwl_n_x wwl_x wd_x
+    global cell_height foot_y nfa_y stack_y pad_y write_y write_pad_y write_n_y track
+    global bitline_x rwl_x wwl_n_x wwl_x wd_x
     set X [list apply {{s v} {expr {$s * $v}}} $s]
     set Y [list apply {{y0 v} {expr {$y0 + $v}}} $y0]
 
-    # read stack: bitline, data device on q, select on wwl_n, select on wwl, data device on
-    # wd, bitline, with the two-finger foot on rwl below the shared node of the selects
-    foreach {x w gpc} {1.7 0.55 "" 2.24 0.42 0.34 2.78 0.42 0.34 3.32 0.55 ""} {
+    # read stack: nfa, select on wwl_n, data device on q, bitline, data device on wd, select
+    # on wwl, nfa. The two foot fingers sit under the selects, with their drains under the
+    # nfa ends of the stack and their sources inside.
+    foreach {x w gpc} {1.7 0.42 0.34 2.24 0.55 "" 2.78 0.55 "" 3.32 0.42 0.34} {
         device n $w 0.15 [{*}$X $x] [{*}$Y $stack_y] t $gpc
     }
-    device n 0.42 0.15 [{*}$X 2.24] [{*}$Y $foot_y] b
-    device n 0.42 0.15 [{*}$X 2.78] [{*}$Y $foot_y] b
+    device n 0.42 0.15 [{*}$X 1.7] [{*}$Y $foot_y] b
+    device n 0.42 0.15 [{*}$X 3.32] [{*}$Y $foot_y] b
     uncontact [{*}$X 1.97] [{*}$Y $stack_y] 0.55
     uncontact [{*}$X 3.05] [{*}$Y $stack_y] 0.55
-    rect li [{*}$X 2.425] [{*}$Y $foot_y] [{*}$X 2.595] [{*}$Y $stack_y]
 
-    # bitline, at both ends of the stack
-    mcon [{*}$X $bitline_x] [{*}$Y $stack_y]
-    mcon [{*}$X 3.54] [{*}$Y $stack_y]
-    rect m1 [{*}$X 1.35] [{*}$Y [expr {$stack_y - 0.07}]] [{*}$X 3.655] [{*}$Y [expr {$stack_y + 0.07}]]
-    via1 [{*}$X $bitline_x] [{*}$Y $stack_y]
+    # nfa, with the two ends joined in met1 between the rows
+    rect li [{*}$X 1.395] [{*}$Y $foot_y] [{*}$X 1.565] [{*}$Y $stack_y]
+    rect li [{*}$X 3.455] [{*}$Y $foot_y] [{*}$X 3.625] [{*}$Y $stack_y]
+    mcon [{*}$X 1.48] [{*}$Y $nfa_y]
+    mcon [{*}$X 3.54] [{*}$Y $nfa_y]
+    wire m1 0.14 [{*}$X 1.48] [{*}$Y $nfa_y] [{*}$X 3.54] [{*}$Y $nfa_y]
 
-    # wwl_n and wwl
-    mcon [{*}$X $wwl_n_x] [{*}$Y $pad_y]
-    via1 [{*}$X $wwl_n_x] [{*}$Y $pad_y] h
-    mcon [{*}$X $wwl_x] [{*}$Y $pad_y]
-    via1 [{*}$X $wwl_x] [{*}$Y $pad_y] h
-    mcon [{*}$X $wwl_x] [{*}$Y [expr {$write_y + 0.485}]]
-    via1 [{*}$X $wwl_x] [{*}$Y [expr {$write_y + 0.485}]] h
-
-    # rwl on both fingers of the foot
-    rect li [{*}$X 2.075] [{*}$Y 0.38] [{*}$X 2.945] [{*}$Y 0.55]
+    # rwl: the generated pad contacts of the foot are replaced by a poly bar with one contact
+    # between the foot sources, so their vss straps can cross it in li
+    foreach x {1.7 3.32} {
+        box [u [{*}$X [expr {$x - 0.17}]]] [u [{*}$Y 0.375]] [u [{*}$X [expr {$x + 0.17}]]] [u [{*}$Y 0.555]]
+        erase li
+    }
+    rect poly [{*}$X 1.535] [{*}$Y 0.3] [{*}$X 3.485] [{*}$Y 0.63]
+    rect polycont [{*}$X 2.425] [{*}$Y 0.38] [{*}$X 2.595] [{*}$Y 0.55]
+    rect li [{*}$X 2.345] [{*}$Y 0.38] [{*}$X 2.675] [{*}$Y 0.55]
     mcon [{*}$X 2.51] [{*}$Y 0.465]
-    rect m1 [{*}$X 1.73] [{*}$Y 0.305] [{*}$X 2.625] [{*}$Y 0.625]
+    rect m1 [{*}$X 1.54] [{*}$Y 0.305] [{*}$X 2.625] [{*}$Y 0.625]
     drop [{*}$X $rwl_x] [{*}$Y 0.465] [{*}$Y $track(rwl_$port)]
     pin rwl_$port$row m3 -3.9 [{*}$Y [expr {$track(rwl_$port) - 0.15}]] -3.6 [{*}$Y [expr {$track(rwl_$port) + 0.15}]]
 
+    # bitline, on the drain that both data devices share
+    mcon [{*}$X $bitline_x] [{*}$Y $stack_y]
+    via1 [{*}$X $bitline_x] [{*}$Y $stack_y]
+
+    # wwl_n, on its line well inside the bitline
+    mcon [{*}$X 1.7] [{*}$Y $pad_y]
+    rect m1 [{*}$X $wwl_n_x] [{*}$Y [expr {$pad_y - 0.145}]] [{*}$X 1.815] [{*}$Y [expr {$pad_y + 0.145}]]
+    via1 [{*}$X $wwl_n_x] [{*}$Y $pad_y] h
+
+    # wwl, on the select and on the shared pad of the write devices, through its line at the
+    # cell's edge. Port A takes its via below the pad, clear of the via on its wd track.
+    set wwl_via_y [expr {$port eq "a" ? 1.78 : $pad_y}]
+    mcon [{*}$X 3.32] [{*}$Y $pad_y]
+    rect m1 [{*}$X 3.205] [{*}$Y [expr {$pad_y - 0.145}]] [{*}$X 3.81] [{*}$Y [expr {$pad_y + 0.145}]]
+    rect m1 [{*}$X 3.55] [{*}$Y [expr {$wwl_via_y - 0.16}]] [{*}$X 3.81] [{*}$Y [expr {$pad_y + 0.145}]]
+    via1 [{*}$X $wwl_x] [{*}$Y $wwl_via_y]
+    mcon [{*}$X 2.78] [{*}$Y $write_pad_y]
+    rect m1 [{*}$X 2.665] [{*}$Y [expr {$write_pad_y - 0.145}]] [{*}$X 3.81] [{*}$Y [expr {$write_pad_y + 0.145}]]
+    via1 [{*}$X $wwl_x] [{*}$Y $write_pad_y]
+
     # wd on the bypass data device and the write access device
-    mcon [{*}$X $wd_x] [{*}$Y $pad_y]
-    via1 [{*}$X $wd_x] [{*}$Y $pad_y] h
+    mcon [{*}$X 2.78] [{*}$Y $pad_y]
+    rect m1 [{*}$X 2.665] [{*}$Y [expr {$pad_y - 0.145}]] [{*}$X 3.04] [{*}$Y [expr {$pad_y + 0.145}]]
+    rect m1 [{*}$X 2.87] [{*}$Y [expr {$pad_y - 0.145}]] [{*}$X 3.04] [{*}$Y $write_y]
     mcon [{*}$X 3.015] [{*}$Y $write_y]
-    via1 [{*}$X $wd_x] [{*}$Y $write_y]
     rect m1 [{*}$X 2.9] [{*}$Y [expr {$write_y - 0.145}]] [{*}$X 3.45] [{*}$Y [expr {$write_y + 0.145}]]
-    wire m2 0.28 [{*}$X $wd_x] [{*}$Y [expr {min($pad_y, $track(wd_$port))}]] [{*}$X $wd_x] [{*}$Y [expr {max($write_y, $track(wd_$port))}]]
-    via2 [{*}$X $wd_x] [{*}$Y $track(wd_$port)]
+    drop [{*}$X $wd_x] [{*}$Y $write_y] [{*}$Y $track(wd_$port)]
     pin wd_$port$row m3 -3.9 [{*}$Y [expr {$track(wd_$port) - 0.15}]] -3.6 [{*}$Y [expr {$track(wd_$port) + 0.15}]]
 
-    # wd_n
+    # wd_n. Port A's track passes the wwl via of the write pad, so it drops inside that via.
     mcon [{*}$X 3.015] [{*}$Y $write_n_y]
-    rect m1 [{*}$X 2.9] [{*}$Y [expr {$write_n_y - 0.145}]] [{*}$X 3.45] [{*}$Y [expr {$write_n_y + 0.145}]]
-    drop [{*}$X $wd_x] [{*}$Y $write_n_y] [{*}$Y $track(wd_${port}_n)]
+    if {$port eq "a"} {
+        rect m1 [{*}$X 2.82] [{*}$Y [expr {$write_n_y - 0.145}]] [{*}$X 3.45] [{*}$Y [expr {$write_n_y + 0.145}]]
+        via1 [{*}$X 2.95] [{*}$Y $write_n_y]
+        rect m2 [{*}$X 2.76] [{*}$Y [expr {$track(wd_a_n) - 0.185}]] [{*}$X 3.04] [{*}$Y $write_n_y]
+        via2 [{*}$X 2.9] [{*}$Y $track(wd_a_n)]
+    } else {
+        rect m1 [{*}$X 2.9] [{*}$Y [expr {$write_n_y - 0.145}]] [{*}$X 3.45] [{*}$Y [expr {$write_n_y + 0.145}]]
+        drop [{*}$X $wd_x] [{*}$Y $write_n_y] [{*}$Y $track(wd_b_n)]
+    }
     pin wd_${port}_n$row m3 -3.9 [{*}$Y [expr {$track(wd_${port}_n) - 0.15}]] -3.6 [{*}$Y [expr {$track(wd_${port}_n) + 0.15}]]
 
     # q on the stored-bit data device
-    mcon [{*}$X 1.7] [{*}$Y $pad_y]
-    rect m1 [{*}$X 1.585] [{*}$Y [expr {$pad_y - 0.145}]] [{*}$X 1.815] [{*}$Y $write_y]
+    mcon [{*}$X 2.24] [{*}$Y $pad_y]
+    rect m1 [{*}$X 2.125] [{*}$Y [expr {$pad_y - 0.145}]] [{*}$X 2.355] [{*}$Y $write_y]
 
     # vss of the foot
-    rect li [{*}$X 1.6] [{*}$Y [expr {$foot_y - 0.23}]] [{*}$X 2.105] [{*}$Y [expr {$foot_y + 0.085}]]
-    rect li [{*}$X 1.6] [{*}$Y 0] [{*}$X 1.77] [{*}$Y $foot_y]
-    rect li [{*}$X 2.915] [{*}$Y [expr {$foot_y - 0.23}]] [{*}$X 3.45] [{*}$Y [expr {$foot_y + 0.085}]]
-    rect li [{*}$X 3.28] [{*}$Y 0] [{*}$X 3.45] [{*}$Y $foot_y]
+    rect li [{*}$X 1.835] [{*}$Y 0] [{*}$X 2.005] [{*}$Y $foot_y]
+    rect li [{*}$X 3.015] [{*}$Y 0] [{*}$X 3.185] [{*}$Y $foot_y]
 
     # vss of the storage nfet, which port A has beside its wd device and port B beside wd_n
     set storage_y [expr {$port eq "a" ? $write_y : $write_n_y}]
@@ -275,154 +302,152 @@ proc rail {y} {
 }
 
 # PERIPHERY
-# Precharge and keeper at the bottom, the latch core above them, the output stage on vdd at
-# the top. Each latch's set inputs sit side by side on shared poly pads, bl_top at |x| 0.94 and
-# bl_bot at 1.48, with the same via stack on each.
+# From the cells down: precharge and keeper, the latch core, and the output stage on vdd at
+# the edge that meets the other half column. Each latch's set inputs sit side by side on
+# shared poly pads, bl_top at |x| 0.94 and bl_bot at 1.48, with the same via stack on each.
 proc periphery_port {s port} {
     global periphery_height
     set X [list apply {{s v} {expr {$s * $v}}} $s]
-    set pch_line [expr {$port eq "a" ? 0.0 : 0.65}]
-    set rst_line [expr {$port eq "a" ? 7.6 : 8.25}]
+    set pch_line [expr {$port eq "a" ? 15.4 : 14.75}]
+    set rst_line [expr {$port eq "a" ? 8.2 : 7.55}]
 
     # PRECHARGE AND KEEPER
-    device n 0.42 0.15 [{*}$X 2.875] 1.5 t
-    device p 0.84 0.15 [{*}$X 0.54] 2.725 b
-    device p 0.42 1.0 [{*}$X 2.0] 2.515 b
-    device p 0.42 0.15 [{*}$X 2.875] 2.515 b
+    device n 0.42 0.15 [{*}$X 2.875] 14.3 b
+    device p 0.84 0.15 [{*}$X 0.54] 13.075 t
+    device p 0.42 1.0 [{*}$X 2.0] 13.285 t
+    device p 0.42 0.15 [{*}$X 2.875] 13.285 t
 
-    # sense nfet: vss to the rail, kb up through lane 3.02
-    stub [{*}$X 2.655] 0 1.3
-    tap p [{*}$X 2.655] 0
-    stub [{*}$X 3.095] 0.5 1.3
-    mcon [{*}$X 3.095] 0.5
-    via1 [{*}$X 3.02] 0.5
-    wire m2 0.14 [{*}$X 3.02] 0.5 [{*}$X 3.02] 3.05
-    # sense gates on bl_top
-    mcon [{*}$X 2.875] 1.985
-    wire m1 0.23 [{*}$X 2.875] 1.05 [{*}$X 2.875] 1.985
-    wire m1 0.29 [{*}$X 0.94] 1.05 [{*}$X 2.875] 1.05
-    via1 [{*}$X 0.94] 1.05
+    # sense nfet: vss to the cells' bottom rail, kb down lane 3.2
+    stub [{*}$X 2.655] 14.5 $periphery_height
+    tap p [{*}$X 2.655] $periphery_height
+    mcon [{*}$X 3.095] 14.3
+    via1 [{*}$X 3.2] 14.3
+    wire m2 0.14 [{*}$X 3.2] 12.75 [{*}$X 3.2] 14.3
+    # sense gates
+    mcon [{*}$X 2.875] 13.815
+    wire m1 0.29 [{*}$X 2.51] 13.815 [{*}$X 2.875] 13.815
+    via1 [{*}$X 2.51] 13.815
     # precharge gate
-    mcon [{*}$X 0.54] 1.985
-    drop [{*}$X 0.54] 1.985 $pch_line
+    mcon [{*}$X 0.54] 13.815
+    drop [{*}$X 0.54] 13.815 $pch_line
     # precharge source, joined to the vvdd tap at the centre
-    stub [{*}$X 0.32] 3.15 4.01
-    # precharge and keeper drains on bl_top
-    stub [{*}$X 0.76] 3.15 3.55
-    stub [{*}$X 1.355] 2.73 3.55
-    mcon [{*}$X 0.76] 3.55
-    mcon [{*}$X 1.355] 3.55
-    wire m1 0.29 [{*}$X 0.76] 3.55 [{*}$X 1.355] 3.55
-    via1 [{*}$X 0.94] 3.55
+    stub [{*}$X 0.32] 11.79 12.65
+    # precharge and keeper drains
+    stub [{*}$X 0.76] 12.25 12.65
+    stub [{*}$X 1.355] 12.25 13.07
+    mcon [{*}$X 0.76] 12.25
+    mcon [{*}$X 1.355] 12.25
+    wire m1 0.29 [{*}$X 0.76] 12.25 [{*}$X 2.51] 12.25
+    via1 [{*}$X 0.94] 12.25
+    via1 [{*}$X 2.51] 12.25
     # sense pfet and keeper sources
-    stub [{*}$X 2.65] 2.73 4.01
-    mcon [{*}$X 2.65] 4.01
+    stub [{*}$X 2.65] 11.79 13.07
+    mcon [{*}$X 2.65] 11.79
     # sense pfet drain on kb
-    stub [{*}$X 3.095] 2.73 3.05
-    mcon [{*}$X 3.095] 3.05
-    via1 [{*}$X 3.02] 3.05
-    wire m1 0.29 [{*}$X 2.0] 3.05 [{*}$X 3.095] 3.05
+    stub [{*}$X 3.095] 12.75 13.07
+    mcon [{*}$X 3.095] 12.75
+    via1 [{*}$X 3.2] 12.75
+    wire m1 0.29 [{*}$X 2.0] 12.75 [{*}$X 3.2] 12.75
 
     # LATCH CORE
-    foreach {x w y} {0.94 0.84 5.62 1.48 0.84 5.62 2.48 0.42 5.83 3.02 0.42 5.83 3.56 0.42 5.83} {
-        device p $w 0.15 [{*}$X $x] $y t
+    foreach {x w y} {0.94 0.84 10.18 1.48 0.84 10.18 2.48 0.42 9.97 3.02 0.42 9.97 3.56 0.42 9.97} {
+        device p $w 0.15 [{*}$X $x] $y b
     }
     foreach x {0.94 1.48 2.48 3.02 3.56} {
-        device n 0.42 0.15 [{*}$X $x] 6.845 b
+        device n 0.42 0.15 [{*}$X $x] 8.955 t
     }
-    uncontact [{*}$X 1.21] 6.845 0.42
-    uncontact [{*}$X 2.75] 5.83 0.42
+    uncontact [{*}$X 1.21] 8.955 0.42
+    uncontact [{*}$X 2.75] 9.97 0.42
 
     # set inputs
     foreach x {0.94 1.48} {
-        mcon [{*}$X $x] 6.36
-        via1 [{*}$X $x] 6.36
+        mcon [{*}$X $x] 9.44
+        via1 [{*}$X $x] 9.44
     }
     # pull-up contacts to vvdd, x and hold
-    foreach x {0.72 1.70} { stub [{*}$X $x] 4.01 5.2 ; mcon [{*}$X $x] 4.01 }
-    stub [{*}$X 3.29] 4.01 5.61
-    mcon [{*}$X 3.29] 4.01
-    stub [{*}$X 1.21] 4.93 5.2
-    stub [{*}$X 2.26] 4.93 5.61
-    mcon [{*}$X 1.21] 4.93
-    mcon [{*}$X 2.26] 4.93
-    stub [{*}$X 3.78] 4.47 5.61
-    mcon [{*}$X 3.78] 4.47
+    foreach x {0.72 1.70} { stub [{*}$X $x] 10.6 11.79 ; mcon [{*}$X $x] 11.79 }
+    stub [{*}$X 3.29] 10.19 11.79
+    mcon [{*}$X 3.29] 11.79
+    stub [{*}$X 1.21] 10.6 10.87
+    stub [{*}$X 2.26] 10.19 10.87
+    mcon [{*}$X 1.21] 10.87
+    mcon [{*}$X 2.26] 10.87
+    stub [{*}$X 3.78] 10.19 11.33
+    mcon [{*}$X 3.78] 11.33
     # x: pull-ups, the feedback gates and the lane to the output stage
-    wire m1 0.29 [{*}$X 0.4] 4.93 [{*}$X 3.56] 4.93
-    via1 [{*}$X 0.4] 4.93
-    mcon [{*}$X 3.56] 6.36
-    wire m1 0.23 [{*}$X 3.56] 4.93 [{*}$X 3.56] 6.36
+    wire m1 0.29 [{*}$X 0.4] 10.87 [{*}$X 3.56] 10.87
+    via1 [{*}$X 0.4] 10.87
+    mcon [{*}$X 3.56] 9.44
+    wire m1 0.23 [{*}$X 3.56] 9.44 [{*}$X 3.56] 10.87
     # hold: both feedback drains and the hold gates, through lane 2.48
-    wire m1 0.29 [{*}$X 2.48] 4.47 [{*}$X 3.78] 4.47
-    via1 [{*}$X 2.48] 4.47
-    mcon [{*}$X 2.48] 6.36
-    via1 [{*}$X 2.48] 6.36
-    wire m2 0.14 [{*}$X 2.48] 4.47 [{*}$X 2.48] 7.35
-    via1 [{*}$X 2.48] 7.35
-    wire m1 0.29 [{*}$X 2.48] 7.35 [{*}$X 3.78] 7.35
-    mcon [{*}$X 3.78] 7.35
-    stub [{*}$X 3.78] 7.0 7.35
+    wire m1 0.29 [{*}$X 2.48] 11.33 [{*}$X 3.78] 11.33
+    via1 [{*}$X 2.48] 11.33
+    mcon [{*}$X 2.48] 9.44
+    via1 [{*}$X 2.48] 9.44
+    wire m2 0.14 [{*}$X 2.48] 8.45 [{*}$X 2.48] 11.33
+    via1 [{*}$X 2.48] 8.45
+    wire m1 0.29 [{*}$X 2.48] 8.45 [{*}$X 3.78] 8.45
+    mcon [{*}$X 3.78] 8.45
+    stub [{*}$X 3.78] 8.45 8.8
     # rst
-    mcon [{*}$X 3.02] 6.36
-    drop [{*}$X 3.02] 6.36 $rst_line
+    mcon [{*}$X 3.02] 9.44
+    drop [{*}$X 3.02] 9.44 $rst_line
     # n2
-    mcon [{*}$X 1.70] 6.845
-    mcon [{*}$X 2.75] 6.845
-    wire m1 0.29 [{*}$X 1.70] 6.845 [{*}$X 2.75] 6.845
+    mcon [{*}$X 1.70] 8.955
+    mcon [{*}$X 2.75] 8.955
+    wire m1 0.29 [{*}$X 1.70] 8.955 [{*}$X 2.75] 8.955
     # pull-down contacts: x to lane 0.4, vss to the rail of the channel
-    stub [{*}$X 0.72] 7.0 7.81
-    mcon [{*}$X 0.72] 7.81
-    wire m1 0.29 [{*}$X 0.4] 7.81 [{*}$X 0.72] 7.81
-    via1 [{*}$X 0.4] 7.81
-    foreach x {2.26 3.29} { stub [{*}$X $x] 7.0 8.27 ; mcon [{*}$X $x] 8.27 ; tap p [{*}$X $x] 8.27 }
-    wire m2 0.14 [{*}$X 0.4] 4.93 [{*}$X 0.4] 10.645
+    stub [{*}$X 0.72] 7.99 8.8
+    mcon [{*}$X 0.72] 7.99
+    wire m1 0.29 [{*}$X 0.4] 7.99 [{*}$X 0.72] 7.99
+    via1 [{*}$X 0.4] 7.99
+    foreach x {2.26 3.29} { stub [{*}$X $x] 7.53 8.8 ; mcon [{*}$X $x] 7.53 ; tap p [{*}$X $x] 7.53 }
+    wire m2 0.14 [{*}$X 0.4] 5.155 [{*}$X 0.4] 10.87
 
     # OUTPUT STAGE
     foreach x {0.5 1.04 2.04} {
-        device n 0.84 0.15 [{*}$X $x] 9.95 t
+        device n 0.84 0.15 [{*}$X $x] 5.85 b
     }
-    device h 0.64 0.15 [{*}$X 0.5] 11.285 b
-    device h 0.64 0.15 [{*}$X 1.04] 11.285 b
-    device h 2.5 0.15 [{*}$X 2.04] 12.215 b
-    uncontact [{*}$X 0.77] 9.95 0.84
+    device h 0.64 0.15 [{*}$X 0.5] 4.515 t
+    device h 0.64 0.15 [{*}$X 1.04] 4.515 t
+    device h 2.5 0.15 [{*}$X 2.04] 3.585 t
+    uncontact [{*}$X 0.77] 5.85 0.84
 
     # pull-down contacts: z, vss and rd
-    stub [{*}$X 0.28] 9.19 9.6
-    mcon [{*}$X 0.28] 9.19
-    wire m1 0.29 [{*}$X 0.28] 9.19 [{*}$X 2.04] 9.19
-    foreach x {1.26 1.82} { stub [{*}$X $x] 8.27 9.6 ; mcon [{*}$X $x] 8.27 }
-    tap p [{*}$X 1.26] 8.27
-    stub [{*}$X 2.26] 8.73 9.6
-    mcon [{*}$X 2.26] 8.73
-    wire m1 0.29 [{*}$X 2.02] 8.73 [{*}$X 2.26] 8.73
-    via1 [{*}$X 2.02] 8.73
+    stub [{*}$X 0.28] 6.2 6.61
+    mcon [{*}$X 0.28] 6.61
+    wire m1 0.29 [{*}$X 0.28] 6.61 [{*}$X 2.04] 6.61
+    foreach x {1.26 1.82} { stub [{*}$X $x] 6.2 7.53 ; mcon [{*}$X $x] 7.53 }
+    tap p [{*}$X 1.26] 7.53
+    stub [{*}$X 2.26] 6.2 7.07
+    mcon [{*}$X 2.26] 7.07
+    wire m1 0.29 [{*}$X 2.02] 7.07 [{*}$X 2.26] 7.07
+    via1 [{*}$X 2.02] 7.07
     # gates: x from its lane, rel from its line, z from both drains
-    mcon [{*}$X 0.5] 10.645
-    via1 [{*}$X 0.4] 10.645
-    mcon [{*}$X 1.04] 10.645
-    drop [{*}$X 1.04] 10.645 14.26
-    mcon [{*}$X 2.04] 10.645
-    wire m1 0.23 [{*}$X 2.04] 9.19 [{*}$X 2.04] 13.8
+    mcon [{*}$X 0.5] 5.155
+    via1 [{*}$X 0.4] 5.155
+    mcon [{*}$X 1.04] 5.155
+    drop [{*}$X 1.04] 5.155 1.54
+    mcon [{*}$X 2.04] 5.155
+    wire m1 0.23 [{*}$X 2.04] 2.0 [{*}$X 2.04] 6.61
     # pull-up contacts: vdd, z and rd
-    stub [{*}$X 0.28] 11.6 14.72
-    foreach x {1.26 2.26} { stub [{*}$X $x] [expr {$x < 2 ? 11.6 : 13.46}] 14.72 ; mcon [{*}$X $x] 14.72 }
-    stub [{*}$X 0.77] 11.6 13.8
-    mcon [{*}$X 0.77] 13.8
-    wire m1 0.29 [{*}$X 0.77] 13.8 [{*}$X 2.04] 13.8
-    stub [{*}$X 1.82] 13.46 14.26
-    mcon [{*}$X 1.82] 14.26
-    wire m1 0.29 [{*}$X 1.82] 14.26 [{*}$X 2.02] 14.26
-    via1 [{*}$X 2.02] 14.26
-    wire m2 0.14 [{*}$X 2.02] -0.15 [{*}$X 2.02] 14.26
+    stub [{*}$X 0.28] 1.08 4.2
+    foreach x {1.26 2.26} { stub [{*}$X $x] 1.08 [expr {$x < 2 ? 4.2 : 2.34}] ; mcon [{*}$X $x] 1.08 }
+    stub [{*}$X 0.77] 2.0 4.2
+    mcon [{*}$X 0.77] 2.0
+    wire m1 0.29 [{*}$X 0.77] 2.0 [{*}$X 2.04] 2.0
+    stub [{*}$X 1.82] 1.54 2.34
+    mcon [{*}$X 1.82] 1.54
+    wire m1 0.29 [{*}$X 1.82] 1.54 [{*}$X 2.02] 1.54
+    via1 [{*}$X 2.02] 1.54
+    wire m2 0.14 [{*}$X 2.02] -0.15 [{*}$X 2.02] 7.07
 
     # BITLINES
-    # bl_top leaves the column at |x| 1.48 and steps to 0.94 above the latch, where bl_bot
-    # takes 1.48 down to the other half column.
-    wire m2 0.14 [{*}$X 0.94] 1.05 [{*}$X 0.94] 8.0
-    wire m2 0.14 [{*}$X 0.94] 8.0 [{*}$X 1.48] 8.0
-    wire m2 0.14 [{*}$X 1.48] 8.0 [{*}$X 1.48] $periphery_height
-    wire m2 0.14 [{*}$X 1.48] -0.15 [{*}$X 1.48] 6.36
+    # bl_top comes down from the cells at |x| 2.51 to the sense gates and the precharge drains,
+    # and reaches its set input at 0.94. bl_bot rises from the other half column at 1.48.
+    wire m2 0.14 [{*}$X 2.51] 12.25 [{*}$X 2.51] $periphery_height
+    wire m2 0.14 [{*}$X 0.94] 9.44 [{*}$X 0.94] 12.25
+    wire m2 0.14 [{*}$X 1.48] -0.15 [{*}$X 1.48] 9.44
 
     pin bl_${port}_bot m2 [{*}$X 1.41] -0.15 [{*}$X 1.55] 0.1
     pin rd_$port m2 [{*}$X 1.95] -0.15 [{*}$X 2.09] 0.1
@@ -435,44 +460,50 @@ proc periphery {} {
     periphery_port -1 a
     periphery_port 1 b
 
-    # keeper gates, up to the kb track of each port
-    mcon -2.0 1.985
-    wire m1 0.23 -2.0 1.985 -2.0 3.05
-    mcon 2.0 1.985
-    wire m1 0.23 2.0 1.985 2.0 3.05
+    # keeper gates, down to the kb track of each port
+    mcon -2.0 13.815
+    wire m1 0.23 -2.0 12.75 -2.0 13.815
+    mcon 2.0 13.815
+    wire m1 0.23 2.0 12.75 2.0 13.815
 
     # supplies
-    rail 0
-    rect li -0.405 3.925 0.405 4.095
-    wire m1 0.29 -3.29 4.01 3.29 4.01
-    tap n 0 4.01
-    mcon 0 4.01
-    via1 0 4.01
-    via2 0 4.01
-    wire m1 0.29 [expr {-$edge}] 8.27 $edge 8.27
-    via1 [expr {-$edge}] 8.27
-    via1 $edge 8.27
-    rect li -0.365 14.635 0.365 14.805
-    wire m1 0.29 -2.26 14.72 2.26 14.72
-    tap n 0 14.72
-    mcon 0 14.72
-    via1 0 14.72
+    rect li -0.405 11.705 0.405 11.875
+    wire m1 0.29 -3.29 11.79 3.29 11.79
+    tap n 0 11.79
+    mcon 0 11.79
+    foreach x {-0.55 0.55} {
+        via1 $x 11.79
+        via2 $x 11.79
+    }
+    wire m1 0.29 [expr {-$edge}] 7.53 $edge 7.53
+    via1 [expr {-$edge}] 7.53
+    via1 $edge 7.53
+    rect li -0.365 0.995 0.365 1.165
+    wire m1 0.29 -2.26 1.08 2.26 1.08
+    tap n 0 1.08
+    mcon 0 1.08
+    via1 0 1.08
+    wire m2 0.14 0 1.08 0 $periphery_height
 
     # lines across the periphery
-    foreach y {0.0 0.65 4.01 7.6 8.25 14.26} {
+    foreach y {15.4 14.75 11.79 8.2 7.55 1.54} {
         wire m3 0.3 [expr {-$edge}] $y $edge $y
     }
 
-    # write wordlines step outward to pass the periphery
+    # write wordlines step outward to pass the periphery, wwl_n below the bitline's last via
     foreach s {-1 1} {
-        wire m2 0.14 [expr {$s * 2.24}] 15.1 [expr {$s * 3.4}] 15.1
-        wire m2 0.14 [expr {$s * 3.4}] -0.15 [expr {$s * 3.4}] 15.1
-        wire m2 0.14 [expr {$s * 2.78}] 15.4 [expr {$s * 3.7}] 15.4
-        wire m2 0.14 [expr {$s * 3.7}] -0.15 [expr {$s * 3.7}] 15.4
+        wire m2 0.14 [expr {$s * 1.0}] 15.55 [expr {$s * 1.0}] $periphery_height
+        wire m2 0.14 [expr {$s * 1.0}] 15.55 [expr {$s * 1.7}] 15.55
+        wire m2 0.14 [expr {$s * 1.7}] 11.79 [expr {$s * 1.7}] 15.55
+        wire m2 0.14 [expr {$s * 1.7}] 11.79 [expr {$s * 3.4}] 11.79
+        wire m2 0.14 [expr {$s * 3.4}] -0.15 [expr {$s * 3.4}] 11.79
+        wire m2 0.14 [expr {$s * 3.68}] 15.5 [expr {$s * 3.68}] $periphery_height
+        wire m2 0.14 [expr {$s * 3.68}] 15.5 [expr {$s * 3.7}] 15.5
+        wire m2 0.14 [expr {$s * 3.7}] -0.15 [expr {$s * 3.7}] 15.5
     }
 
-    pin vvdd m3 -3.9 3.86 -3.6 4.16
-    pin rel m3 -3.9 14.11 -3.6 14.41
+    pin vvdd m3 -3.9 11.64 -3.6 11.94
+    pin rel m3 -3.9 1.39 -3.6 1.69
 }
 
 # DRAW
@@ -491,11 +522,11 @@ proc draw {} {
     set top_y [expr {$column_top + 0.3}]
     foreach s {-1 1} {
         wire m2 0.14 [expr {$s * $bitline_x}] $periphery_height [expr {$s * $bitline_x}] $top_y
-        wire m2 0.14 [expr {$s * $wwl_n_x}] 15.1 [expr {$s * $wwl_n_x}] $top_y
-        wire m2 0.14 [expr {$s * $wwl_x}] 15.4 [expr {$s * $wwl_x}] $top_y
+        wire m2 0.14 [expr {$s * $wwl_n_x}] $periphery_height [expr {$s * $wwl_n_x}] $top_y
+        wire m2 0.14 [expr {$s * $wwl_x}] $periphery_height [expr {$s * $wwl_x}] $top_y
         wire m2 0.28 [expr {$s * $edge}] -0.15 [expr {$s * $edge}] $top_y
     }
-    wire m2 0.14 0 14.72 0 $top_y
+    wire m2 0.14 0 $periphery_height 0 $top_y
     for {set row 0} {$row < 8} {incr row} {
         set y0 [expr {$periphery_height + (7 - $row) * $cell_height}]
         foreach {name y} [array get track] {
@@ -505,12 +536,14 @@ proc draw {} {
 
     # N-WELLS
     # The generators' own wells also cover the gate pads, which the shared pads between p and n
-    # rows cannot allow, so they are replaced by one well on vvdd and one on vdd.
+    # rows cannot allow, so they are replaced by the vvdd well of the periphery, the vdd well
+    # of the output stage and the vdd stripe of the cells.
     select top cell
     erase nwell
-    rect nwell [expr {-$edge - 0.01}] 2.085 [expr {$edge + 0.01}] 6.26
-    rect nwell -2.585 10.745 2.585 13.7
-    rect nwell -0.85 10.745 0.85 $top_y
+    rect nwell [expr {-$edge - 0.01}] 9.54 [expr {$edge + 0.01}] 13.715
+    rect nwell -2.585 2.1 2.585 5.055
+    rect nwell -0.85 0.7 0.85 2.1
+    rect nwell -0.85 $periphery_height 0.85 $top_y
 
     set pin_y [expr {$top_y - 0.25}]
     pin wwl_a m2 [expr {-$wwl_x - 0.07}] $pin_y [expr {-$wwl_x + 0.07}] $top_y
