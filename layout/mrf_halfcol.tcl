@@ -421,8 +421,8 @@ proc periphery_port {s port} {
     tap p [{*}$X 1.26] 7.53
     stub [{*}$X 2.26] 6.2 7.07
     mcon [{*}$X 2.26] 7.07
-    wire m1 0.29 [{*}$X 2.02] 7.07 [{*}$X 2.26] 7.07
-    via1 [{*}$X 2.02] 7.07
+    wire m1 0.29 [{*}$X 2.26] 7.07 [{*}$X 2.6] 7.07
+    via1 [{*}$X 2.6] 7.07
     # gates: x from its lane, rel from its line, z from both drains
     mcon [{*}$X 0.5] 5.155
     via1 [{*}$X 0.4] 5.155
@@ -438,9 +438,12 @@ proc periphery_port {s port} {
     wire m1 0.29 [{*}$X 0.77] 2.0 [{*}$X 2.04] 2.0
     stub [{*}$X 1.82] 1.54 2.34
     mcon [{*}$X 1.82] 1.54
-    wire m1 0.29 [{*}$X 1.82] 1.54 [{*}$X 2.02] 1.54
+    wire m1 0.29 [{*}$X 1.82] 1.54 [{*}$X 2.6] 1.54
     via1 [{*}$X 2.02] 1.54
-    wire m2 0.14 [{*}$X 2.02] -0.15 [{*}$X 2.02] 7.07
+    via1 [{*}$X 2.6] 1.54
+    # rd rises beside z rather than over it, and steps in to its pin at the edge
+    wire m2 0.14 [{*}$X 2.6] 1.54 [{*}$X 2.6] 7.07
+    wire m2 0.14 [{*}$X 2.02] -0.15 [{*}$X 2.02] 1.54
 
     # BITLINES
     # bl_top comes down from the cells at |x| 2.51 to the sense gates and the precharge drains,
