@@ -209,19 +209,16 @@ proc cell_port {y0 s port row} {
     mcon [{*}$X 3.015] [{*}$Y $write_y]
     rect m1 [{*}$X 2.9] [{*}$Y [expr {$write_y - 0.145}]] [{*}$X 3.45] [{*}$Y [expr {$write_y + 0.145}]]
     drop [{*}$X $wd_x] [{*}$Y $write_y] [{*}$Y $track(wd_$port)]
+    # The wd stub runs on down the cell. With the wd_n drop above it, it stands between the
+    # bitline and wwl, which would otherwise lift the bitline as the read starts.
+    wire m2 0.14 [{*}$X $wd_x] [{*}$Y 0.25] [{*}$X $wd_x] [{*}$Y $track(wd_$port)]
     pin wd_$port$row m3 -3.9 [{*}$Y [expr {$track(wd_$port) - 0.15}]] -3.6 [{*}$Y [expr {$track(wd_$port) + 0.15}]]
 
-    # wd_n. Port A's track passes the wwl via of the write pad, so it drops inside that via.
+    # wd_n. Port A's track passes the wwl via of the write pad, so its drop steps inward.
+    set wd_n_x [expr {$port eq "a" ? $wd_x - 0.05 : $wd_x}]
     mcon [{*}$X 3.015] [{*}$Y $write_n_y]
-    if {$port eq "a"} {
-        rect m1 [{*}$X 2.82] [{*}$Y [expr {$write_n_y - 0.145}]] [{*}$X 3.45] [{*}$Y [expr {$write_n_y + 0.145}]]
-        via1 [{*}$X 2.95] [{*}$Y $write_n_y]
-        rect m2 [{*}$X 2.76] [{*}$Y [expr {$track(wd_a_n) - 0.185}]] [{*}$X 3.04] [{*}$Y $write_n_y]
-        via2 [{*}$X 2.9] [{*}$Y $track(wd_a_n)]
-    } else {
-        rect m1 [{*}$X 2.9] [{*}$Y [expr {$write_n_y - 0.145}]] [{*}$X 3.45] [{*}$Y [expr {$write_n_y + 0.145}]]
-        drop [{*}$X $wd_x] [{*}$Y $write_n_y] [{*}$Y $track(wd_b_n)]
-    }
+    rect m1 [{*}$X 2.9] [{*}$Y [expr {$write_n_y - 0.145}]] [{*}$X 3.45] [{*}$Y [expr {$write_n_y + 0.145}]]
+    drop [{*}$X $wd_n_x] [{*}$Y $write_n_y] [{*}$Y $track(wd_${port}_n)]
     pin wd_${port}_n$row m3 -3.9 [{*}$Y [expr {$track(wd_${port}_n) - 0.15}]] -3.6 [{*}$Y [expr {$track(wd_${port}_n) + 0.15}]]
 
     # q on the stored-bit data device
