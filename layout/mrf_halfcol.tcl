@@ -411,9 +411,8 @@ proc periphery_port {s port} {
     uncontact [{*}$X 0.77] 5.85 0.84
 
     # pull-down contacts: z, vss and rd
-    stub [{*}$X 0.28] 6.2 6.61
-    mcon [{*}$X 0.28] 6.61
-    wire m1 0.29 [{*}$X 0.28] 6.61 [{*}$X 2.04] 6.61
+    mcon [{*}$X 0.28] 5.85
+    wire m1 0.23 [{*}$X 0.28] 5.85 [{*}$X 2.04] 5.85
     foreach x {1.26 1.82} { stub [{*}$X $x] 6.2 7.53 ; mcon [{*}$X $x] 7.53 }
     tap p [{*}$X 1.26] 7.53
     stub [{*}$X 2.26] 6.2 7.07
@@ -426,13 +425,12 @@ proc periphery_port {s port} {
     mcon [{*}$X 1.04] 5.155
     drop [{*}$X 1.04] 5.155 1.54
     mcon [{*}$X 2.04] 5.155
-    wire m1 0.23 [{*}$X 2.04] 2.0 [{*}$X 2.04] 6.61
+    wire m1 0.23 [{*}$X 2.04] 4.515 [{*}$X 2.04] 5.85
     # pull-up contacts: vdd, z and rd
     stub [{*}$X 0.28] 1.08 4.2
     foreach x {1.26 2.26} { stub [{*}$X $x] 1.08 [expr {$x < 2 ? 4.2 : 2.34}] ; mcon [{*}$X $x] 1.08 }
-    stub [{*}$X 0.77] 2.0 4.2
-    mcon [{*}$X 0.77] 2.0
-    wire m1 0.29 [{*}$X 0.77] 2.0 [{*}$X 2.04] 2.0
+    mcon [{*}$X 0.77] 4.515
+    wire m1 0.23 [{*}$X 0.77] 4.515 [{*}$X 2.04] 4.515
     stub [{*}$X 1.82] 1.54 2.34
     mcon [{*}$X 1.82] 1.54
     wire m1 0.29 [{*}$X 1.82] 1.54 [{*}$X 2.6] 1.54
