@@ -307,6 +307,7 @@ proc periphery_port {s port} {
     set X [list apply {{s v} {expr {$s * $v}}} $s]
     set pch_line [expr {$port eq "a" ? 15.4 : 14.75}]
     set rst_line [expr {$port eq "a" ? 8.2 : 7.55}]
+    set x_bar_y 9.99
 
     # PRECHARGE AND KEEPER
     device n 0.42 0.15 [{*}$X 2.875] 14.3 b
@@ -365,17 +366,16 @@ proc periphery_port {s port} {
     foreach x {0.72 1.70} { stub [{*}$X $x] 10.6 11.79 ; mcon [{*}$X $x] 11.79 }
     stub [{*}$X 3.29] 10.19 11.79
     mcon [{*}$X 3.29] 11.79
-    stub [{*}$X 1.21] 10.6 10.87
-    stub [{*}$X 2.26] 10.19 10.87
-    mcon [{*}$X 1.21] 10.87
-    mcon [{*}$X 2.26] 10.87
     stub [{*}$X 3.78] 10.19 11.33
     mcon [{*}$X 3.78] 11.33
-    # x: pull-ups, the feedback gates and the lane to the output stage
-    wire m1 0.29 [{*}$X 0.4] 10.87 [{*}$X 3.56] 10.87
-    via1 [{*}$X 0.4] 10.87
+    # x: pull-ups, the feedback gates and the lane to the output stage, on a bar over the
+    # p row rather than above it, away from hold and the vvdd stubs
+    mcon [{*}$X 1.21] $x_bar_y
+    mcon [{*}$X 2.26] $x_bar_y
+    wire m1 0.23 [{*}$X 0.4] $x_bar_y [{*}$X 3.56] $x_bar_y
+    via1 [{*}$X 0.4] $x_bar_y
     mcon [{*}$X 3.56] 9.44
-    wire m1 0.23 [{*}$X 3.56] 9.44 [{*}$X 3.56] 10.87
+    wire m1 0.23 [{*}$X 3.56] 9.44 [{*}$X 3.56] $x_bar_y
     # hold: both feedback drains and the hold gates, through lane 2.48
     wire m1 0.29 [{*}$X 2.48] 11.33 [{*}$X 3.78] 11.33
     via1 [{*}$X 2.48] 11.33
@@ -399,7 +399,7 @@ proc periphery_port {s port} {
     wire m1 0.29 [{*}$X 0.4] 7.99 [{*}$X 0.72] 7.99
     via1 [{*}$X 0.4] 7.99
     foreach x {2.26 3.29} { stub [{*}$X $x] 7.53 8.8 ; mcon [{*}$X $x] 7.53 ; tap p [{*}$X $x] 7.53 }
-    wire m2 0.14 [{*}$X 0.4] 5.155 [{*}$X 0.4] 10.87
+    wire m2 0.14 [{*}$X 0.4] 5.155 [{*}$X 0.4] $x_bar_y
 
     # OUTPUT STAGE
     foreach x {0.5 1.04 2.04} {
