@@ -7,7 +7,7 @@ array set device_origin {}
 # Port A is drawn at x < 0 and port B is its mirror image. The periphery spans y = 0 to
 # periphery_height, and row 7 of the cells sits directly above it.
 set cell_height 4.65
-set periphery_height 15.8
+set periphery_height 14.95
 set column_top [expr {$periphery_height + 8 * $cell_height}]
 set edge 4.1
 
@@ -305,7 +305,7 @@ proc rail {y} {
 proc periphery_port {s port} {
     global periphery_height
     set X [list apply {{s v} {expr {$s * $v}}} $s]
-    set pch_line [expr {$port eq "a" ? 15.4 : 14.75}]
+    set pch_line [expr {$port eq "a" ? 13.4 : 12.75}]
     set rst_line [expr {$port eq "a" ? 8.2 : 7.55}]
     set x_bar_y 9.99
 
@@ -399,46 +399,46 @@ proc periphery_port {s port} {
     wire m1 0.29 [{*}$X 0.4] 7.99 [{*}$X 0.72] 7.99
     via1 [{*}$X 0.4] 7.99
     foreach x {2.26 3.29} { stub [{*}$X $x] 7.53 8.8 ; mcon [{*}$X $x] 7.53 ; tap p [{*}$X $x] 7.53 }
-    wire m2 0.14 [{*}$X 0.4] 5.155 [{*}$X 0.4] $x_bar_y
+    wire m2 0.14 [{*}$X 0.4] 5.915 [{*}$X 0.4] $x_bar_y
 
     # OUTPUT STAGE
     foreach x {0.5 1.04 2.04} {
-        device n 0.84 0.15 [{*}$X $x] 5.85 b
+        device n 0.84 0.15 [{*}$X $x] 6.61 b
     }
-    device h 0.64 0.15 [{*}$X 0.5] 4.515 t
-    device h 0.64 0.15 [{*}$X 1.04] 4.515 t
-    device h 2.5 0.15 [{*}$X 2.04] 3.585 t
-    uncontact [{*}$X 0.77] 5.85 0.84
+    device h 0.64 0.15 [{*}$X 0.5] 5.275 t
+    device h 0.64 0.15 [{*}$X 1.04] 5.275 t
+    device h 2.5 0.15 [{*}$X 2.04] 4.345 t
+    uncontact [{*}$X 0.77] 6.61 0.84
 
     # pull-down contacts: z, vss and rd
-    mcon [{*}$X 0.28] 5.85
-    wire m1 0.23 [{*}$X 0.28] 5.85 [{*}$X 2.04] 5.85
-    foreach x {1.26 1.82} { stub [{*}$X $x] 6.2 7.53 ; mcon [{*}$X $x] 7.53 }
+    mcon [{*}$X 0.28] 6.61
+    wire m1 0.23 [{*}$X 0.28] 6.61 [{*}$X 2.04] 6.61
+    foreach x {1.26 1.82} { stub [{*}$X $x] 6.96 7.53 ; mcon [{*}$X $x] 7.53 }
     tap p [{*}$X 1.26] 7.53
-    stub [{*}$X 2.26] 6.2 7.07
-    mcon [{*}$X 2.26] 7.07
-    wire m1 0.29 [{*}$X 2.26] 7.07 [{*}$X 2.6] 7.07
-    via1 [{*}$X 2.6] 7.07
+    stub [{*}$X 2.26] 6.96 7.1
+    mcon [{*}$X 2.26] 7.01
+    wire m1 0.29 [{*}$X 2.26] 7.01 [{*}$X 2.6] 7.01
+    via1 [{*}$X 2.6] 7.01
     # gates: x from its lane, rel from its line, z from both drains
-    mcon [{*}$X 0.5] 5.155
-    via1 [{*}$X 0.4] 5.155
-    mcon [{*}$X 1.04] 5.155
-    drop [{*}$X 1.04] 5.155 1.54
-    mcon [{*}$X 2.04] 5.155
-    wire m1 0.23 [{*}$X 2.04] 4.515 [{*}$X 2.04] 5.85
+    mcon [{*}$X 0.5] 5.915
+    via1 [{*}$X 0.4] 5.915
+    mcon [{*}$X 1.04] 5.915
+    drop [{*}$X 1.04] 5.915 2.3
+    mcon [{*}$X 2.04] 5.915
+    wire m1 0.23 [{*}$X 2.04] 5.275 [{*}$X 2.04] 6.61
     # pull-up contacts: vdd, z and rd
-    stub [{*}$X 0.28] 1.08 4.2
-    foreach x {1.26 2.26} { stub [{*}$X $x] 1.08 [expr {$x < 2 ? 4.2 : 2.34}] ; mcon [{*}$X $x] 1.08 }
-    mcon [{*}$X 0.77] 4.515
-    wire m1 0.23 [{*}$X 0.77] 4.515 [{*}$X 2.04] 4.515
-    stub [{*}$X 1.82] 1.54 2.34
-    mcon [{*}$X 1.82] 1.54
-    wire m1 0.29 [{*}$X 1.82] 1.54 [{*}$X 2.6] 1.54
-    via1 [{*}$X 2.02] 1.54
-    via1 [{*}$X 2.6] 1.54
+    stub [{*}$X 0.28] 1.84 4.96
+    foreach x {1.26 2.26} { stub [{*}$X $x] 1.84 [expr {$x < 2 ? 4.96 : 3.1}] ; mcon [{*}$X $x] 1.84 }
+    mcon [{*}$X 0.77] 5.275
+    wire m1 0.23 [{*}$X 0.77] 5.275 [{*}$X 2.04] 5.275
+    stub [{*}$X 1.82] 2.3 3.1
+    mcon [{*}$X 1.82] 2.3
+    wire m1 0.29 [{*}$X 1.82] 2.3 [{*}$X 2.6] 2.3
+    via1 [{*}$X 2.02] 2.3
+    via1 [{*}$X 2.6] 2.3
     # rd rises beside z rather than over it, and steps in to its pin at the edge
-    wire m2 0.14 [{*}$X 2.6] 1.54 [{*}$X 2.6] 7.07
-    wire m2 0.14 [{*}$X 2.02] -0.15 [{*}$X 2.02] 1.54
+    wire m2 0.14 [{*}$X 2.6] 2.3 [{*}$X 2.6] 7.01
+    wire m2 0.14 [{*}$X 2.02] -0.15 [{*}$X 2.02] 2.3
 
     # BITLINES
     # bl_top comes down from the cells at |x| 2.51 to the sense gates and the precharge drains,
@@ -476,32 +476,33 @@ proc periphery {} {
     wire m1 0.29 [expr {-$edge}] 7.53 $edge 7.53
     via1 [expr {-$edge}] 7.53
     via1 $edge 7.53
-    rect li -0.365 0.995 0.365 1.165
-    wire m1 0.29 -2.26 1.08 2.26 1.08
-    tap n 0 1.08
-    mcon 0 1.08
-    via1 0 1.08
-    wire m2 0.14 0 1.08 0 $periphery_height
+    rect li -0.365 1.755 0.365 1.925
+    wire m1 0.29 -2.26 1.84 2.26 1.84
+    tap n 0 1.84
+    mcon 0 1.84
+    via1 0 1.84
+    wire m2 0.14 0 1.84 0 $periphery_height
 
     # lines across the periphery
-    foreach y {15.4 14.75 11.79 8.2 7.55 1.54} {
+    foreach y {13.4 12.75 11.79 8.2 7.55 2.3} {
         wire m3 0.3 [expr {-$edge}] $y $edge $y
     }
 
     # write wordlines step outward to pass the periphery, wwl_n below the bitline's last via
+    set jog_y [expr {$periphery_height - 0.3}]
     foreach s {-1 1} {
-        wire m2 0.14 [expr {$s * 1.0}] 15.55 [expr {$s * 1.0}] $periphery_height
-        wire m2 0.14 [expr {$s * 1.0}] 15.55 [expr {$s * 1.7}] 15.55
-        wire m2 0.14 [expr {$s * 1.7}] 11.79 [expr {$s * 1.7}] 15.55
+        wire m2 0.14 [expr {$s * 1.0}] $jog_y [expr {$s * 1.0}] $periphery_height
+        wire m2 0.14 [expr {$s * 1.0}] $jog_y [expr {$s * 1.7}] $jog_y
+        wire m2 0.14 [expr {$s * 1.7}] 11.79 [expr {$s * 1.7}] $jog_y
         wire m2 0.14 [expr {$s * 1.7}] 11.79 [expr {$s * 3.4}] 11.79
         wire m2 0.14 [expr {$s * 3.4}] -0.15 [expr {$s * 3.4}] 11.79
-        wire m2 0.14 [expr {$s * 3.68}] 15.5 [expr {$s * 3.68}] $periphery_height
-        wire m2 0.14 [expr {$s * 3.68}] 15.5 [expr {$s * 3.7}] 15.5
-        wire m2 0.14 [expr {$s * 3.7}] -0.15 [expr {$s * 3.7}] 15.5
+        wire m2 0.14 [expr {$s * 3.68}] $jog_y [expr {$s * 3.68}] $periphery_height
+        wire m2 0.14 [expr {$s * 3.68}] $jog_y [expr {$s * 3.7}] $jog_y
+        wire m2 0.14 [expr {$s * 3.7}] -0.15 [expr {$s * 3.7}] $jog_y
     }
 
     pin vvdd m3 -3.9 11.64 -3.6 11.94
-    pin rel m3 -3.9 1.39 -3.6 1.69
+    pin rel m3 -3.9 2.15 -3.6 2.45
 }
 
 # DRAW
@@ -539,9 +540,9 @@ proc draw {} {
     select top cell
     erase nwell
     rect nwell [expr {-$edge - 0.01}] 9.54 [expr {$edge + 0.01}] 13.715
-    rect nwell -2.585 2.1 2.585 5.055
-    rect nwell -0.85 0.7 0.85 2.1
-    rect nwell -0.85 $periphery_height 0.85 $top_y
+    rect nwell -2.585 2.86 2.585 5.815
+    rect nwell -0.85 1.46 0.85 2.86
+    rect nwell -0.85 [expr {$periphery_height + 0.05}] 0.85 $top_y
 
     set pin_y [expr {$top_y - 0.25}]
     pin wwl_a m2 [expr {-$wwl_x - 0.07}] $pin_y [expr {-$wwl_x + 0.07}] $top_y
