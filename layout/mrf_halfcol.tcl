@@ -209,9 +209,10 @@ proc cell_port {y0 s port row} {
     mcon [{*}$X 3.015] [{*}$Y $write_y]
     rect m1 [{*}$X 2.9] [{*}$Y [expr {$write_y - 0.145}]] [{*}$X 3.45] [{*}$Y [expr {$write_y + 0.145}]]
     drop [{*}$X $wd_x] [{*}$Y $write_y] [{*}$Y $track(wd_$port)]
-    # The wd stub runs on down the cell. With the wd_n drop above it, it stands between the
-    # bitline and wwl, which would otherwise lift the bitline as the read starts.
-    wire m2 0.14 [{*}$X $wd_x] [{*}$Y 0.25] [{*}$X $wd_x] [{*}$Y $track(wd_$port)]
+    # The wd stub runs on down the cell, and with the wd_n drop above it stands between the
+    # bitline and wwl, which would otherwise lift the bitline as the read starts. Both move
+    # well before the wordlines rise, so the keeper has restored the bitline by then.
+    wire m2 0.14 [{*}$X $wd_x] [{*}$Y 0.12] [{*}$X $wd_x] [{*}$Y [expr {$port eq "a" ? 3.255 : 3.68}]]
     pin wd_$port$row m3 -3.9 [{*}$Y [expr {$track(wd_$port) - 0.15}]] -3.6 [{*}$Y [expr {$track(wd_$port) + 0.15}]]
 
     # wd_n. Port A's track passes the wwl via of the write pad, so its drop steps inward.
@@ -219,6 +220,7 @@ proc cell_port {y0 s port row} {
     mcon [{*}$X 3.015] [{*}$Y $write_n_y]
     rect m1 [{*}$X 2.9] [{*}$Y [expr {$write_n_y - 0.145}]] [{*}$X 3.45] [{*}$Y [expr {$write_n_y + 0.145}]]
     drop [{*}$X $wd_n_x] [{*}$Y $write_n_y] [{*}$Y $track(wd_${port}_n)]
+    wire m2 0.14 [{*}$X $wd_n_x] [{*}$Y $write_n_y] [{*}$X $wd_n_x] [{*}$Y 4.43]
     pin wd_${port}_n$row m3 -3.9 [{*}$Y [expr {$track(wd_${port}_n) - 0.15}]] -3.6 [{*}$Y [expr {$track(wd_${port}_n) + 0.15}]]
 
     # q on the stored-bit data device
