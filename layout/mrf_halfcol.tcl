@@ -310,6 +310,7 @@ proc periphery_port {s port} {
     set pch_line [expr {$port eq "a" ? 13.4 : 12.75}]
     set rst_line [expr {$port eq "a" ? 8.2 : 7.55}]
     set x_bar_y 9.99
+    set x_lane 0.55
 
     # PRECHARGE AND KEEPER
     device n 0.42 0.15 [{*}$X 2.875] 14.3 b
@@ -374,8 +375,8 @@ proc periphery_port {s port} {
     # p row rather than above it, away from hold and the vvdd stubs
     mcon [{*}$X 1.21] $x_bar_y
     mcon [{*}$X 2.26] $x_bar_y
-    wire m1 0.23 [{*}$X 0.4] $x_bar_y [{*}$X 3.56] $x_bar_y
-    via1 [{*}$X 0.4] $x_bar_y
+    wire m1 0.23 [{*}$X $x_lane] $x_bar_y [{*}$X 3.56] $x_bar_y
+    via1 [{*}$X $x_lane] $x_bar_y
     mcon [{*}$X 3.56] 9.44
     wire m1 0.23 [{*}$X 3.56] 9.44 [{*}$X 3.56] $x_bar_y
     # hold: both feedback drains and the hold gates, through lane 2.48
@@ -396,51 +397,50 @@ proc periphery_port {s port} {
     mcon [{*}$X 2.75] 8.955
     wire m1 0.29 [{*}$X 1.70] 8.955 [{*}$X 2.75] 8.955
     # pull-down contacts: x to lane 0.4, vss to the rail of the channel
-    stub [{*}$X 0.72] 7.99 8.8
-    mcon [{*}$X 0.72] 7.99
-    wire m1 0.29 [{*}$X 0.4] 7.99 [{*}$X 0.72] 7.99
-    via1 [{*}$X 0.4] 7.99
-    foreach x {2.26 3.29} { stub [{*}$X $x] 7.53 8.8 ; mcon [{*}$X $x] 7.53 ; tap p [{*}$X $x] 7.53 }
-    wire m2 0.14 [{*}$X 0.4] 5.915 [{*}$X 0.4] $x_bar_y
+    mcon [{*}$X 0.72] 8.955
+    wire m1 0.29 [{*}$X $x_lane] 8.955 [{*}$X 0.72] 8.955
+    via1 [{*}$X $x_lane] 8.955
+    foreach x {2.26 3.29} { stub [{*}$X $x] 7.99 8.8 ; mcon [{*}$X $x] 7.99 ; tap p [{*}$X $x] 7.99 }
+    wire m2 0.14 [{*}$X $x_lane] 6.375 [{*}$X $x_lane] $x_bar_y
 
     # OUTPUT STAGE
     foreach x {0.5 1.04 2.04} {
-        device n 0.84 0.15 [{*}$X $x] 6.61 b
+        device n 0.84 0.15 [{*}$X $x] 7.07 b
     }
-    device h 0.64 0.15 [{*}$X 0.5] 5.275 t
-    device h 0.64 0.15 [{*}$X 1.04] 5.275 t
-    device h 2.5 0.15 [{*}$X 2.04] 4.345 t
-    uncontact [{*}$X 0.77] 6.61 0.84
+    device h 0.64 0.15 [{*}$X 0.5] 5.735 t
+    device h 0.64 0.15 [{*}$X 1.04] 5.735 t
+    device h 2.5 0.15 [{*}$X 2.04] 4.805 t
+    uncontact [{*}$X 0.77] 7.07 0.84
 
     # pull-down contacts: z, vss and rd
-    mcon [{*}$X 0.28] 6.61
-    wire m1 0.23 [{*}$X 0.28] 6.61 [{*}$X 2.04] 6.61
-    foreach x {1.26 1.82} { stub [{*}$X $x] 6.96 7.53 ; mcon [{*}$X $x] 7.53 }
-    tap p [{*}$X 1.26] 7.53
-    stub [{*}$X 2.26] 6.96 7.1
-    mcon [{*}$X 2.26] 7.01
-    wire m1 0.29 [{*}$X 2.26] 7.01 [{*}$X 2.6] 7.01
-    via1 [{*}$X 2.6] 7.01
+    mcon [{*}$X 0.28] 7.07
+    wire m1 0.23 [{*}$X 0.28] 7.07 [{*}$X 2.04] 7.07
+    foreach x {1.26 1.82} { stub [{*}$X $x] 7.42 7.99 ; mcon [{*}$X $x] 7.99 }
+    tap p [{*}$X 1.26] 7.99
+    stub [{*}$X 2.26] 7.42 7.56
+    mcon [{*}$X 2.26] 7.47
+    wire m1 0.29 [{*}$X 2.26] 7.47 [{*}$X 2.6] 7.47
+    via1 [{*}$X 2.6] 7.47
     # gates: x from its lane, rel from its line, z from both drains
-    mcon [{*}$X 0.5] 5.915
-    via1 [{*}$X 0.4] 5.915
-    mcon [{*}$X 1.04] 5.915
-    drop [{*}$X 1.04] 5.915 2.3
-    mcon [{*}$X 2.04] 5.915
-    wire m1 0.23 [{*}$X 2.04] 5.275 [{*}$X 2.04] 6.61
+    mcon [{*}$X 0.5] 6.375
+    via1 [{*}$X $x_lane] 6.375
+    mcon [{*}$X 1.04] 6.375
+    drop [{*}$X 1.04] 6.375 2.76
+    mcon [{*}$X 2.04] 6.375
+    wire m1 0.23 [{*}$X 2.04] 5.735 [{*}$X 2.04] 7.07
     # pull-up contacts: vdd, z and rd
-    stub [{*}$X 0.28] 1.84 4.96
-    foreach x {1.26 2.26} { stub [{*}$X $x] 1.84 [expr {$x < 2 ? 4.96 : 3.1}] ; mcon [{*}$X $x] 1.84 }
-    mcon [{*}$X 0.77] 5.275
-    wire m1 0.23 [{*}$X 0.77] 5.275 [{*}$X 2.04] 5.275
-    stub [{*}$X 1.82] 2.3 3.1
-    mcon [{*}$X 1.82] 2.3
-    wire m1 0.29 [{*}$X 1.82] 2.3 [{*}$X 2.6] 2.3
-    via1 [{*}$X 2.02] 2.3
-    via1 [{*}$X 2.6] 2.3
+    stub [{*}$X 0.28] 2.3 5.42
+    foreach x {1.26 2.26} { stub [{*}$X $x] 2.3 [expr {$x < 2 ? 5.42 : 3.56}] ; mcon [{*}$X $x] 2.3 }
+    mcon [{*}$X 0.77] 5.735
+    wire m1 0.23 [{*}$X 0.77] 5.735 [{*}$X 2.04] 5.735
+    stub [{*}$X 1.82] 2.76 3.56
+    mcon [{*}$X 1.82] 2.76
+    wire m1 0.29 [{*}$X 1.82] 2.76 [{*}$X 2.6] 2.76
+    via1 [{*}$X 2.02] 2.76
+    via1 [{*}$X 2.6] 2.76
     # rd rises beside z rather than over it, and steps in to its pin at the edge
-    wire m2 0.14 [{*}$X 2.6] 2.3 [{*}$X 2.6] 7.01
-    wire m2 0.14 [{*}$X 2.02] -0.15 [{*}$X 2.02] 2.3
+    wire m2 0.14 [{*}$X 2.6] 2.76 [{*}$X 2.6] 7.47
+    wire m2 0.14 [{*}$X 2.02] -0.15 [{*}$X 2.02] 2.76
 
     # BITLINES
     # bl_top comes down from the cells at |x| 2.51 to the sense gates and the precharge drains,
@@ -475,18 +475,18 @@ proc periphery {} {
         via1 $x 11.79
         via2 $x 11.79
     }
-    wire m1 0.29 [expr {-$edge}] 7.53 $edge 7.53
-    via1 [expr {-$edge}] 7.53
-    via1 $edge 7.53
-    rect li -0.365 1.755 0.365 1.925
-    wire m1 0.29 -2.26 1.84 2.26 1.84
-    tap n 0 1.84
-    mcon 0 1.84
-    via1 0 1.84
-    wire m2 0.14 0 1.84 0 $periphery_height
+    wire m1 0.29 [expr {-$edge}] 7.99 $edge 7.99
+    via1 [expr {-$edge}] 7.99
+    via1 $edge 7.99
+    rect li -0.365 2.215 0.365 2.385
+    wire m1 0.29 -2.26 2.3 2.26 2.3
+    tap n 0 2.3
+    mcon 0 2.3
+    via1 0 2.3
+    wire m2 0.14 0 2.3 0 $periphery_height
 
     # lines across the periphery
-    foreach y {13.4 12.75 11.79 8.2 7.55 2.3} {
+    foreach y {13.4 12.75 11.79 8.2 7.55 2.76} {
         wire m3 0.3 [expr {-$edge}] $y $edge $y
     }
 
@@ -504,7 +504,7 @@ proc periphery {} {
     }
 
     pin vvdd m3 -3.9 11.64 -3.6 11.94
-    pin rel m3 -3.9 2.15 -3.6 2.45
+    pin rel m3 -3.9 2.61 -3.6 2.91
 }
 
 # DRAW
@@ -542,8 +542,8 @@ proc draw {} {
     select top cell
     erase nwell
     rect nwell [expr {-$edge - 0.01}] 9.54 [expr {$edge + 0.01}] 13.715
-    rect nwell -2.585 2.86 2.585 5.815
-    rect nwell -0.85 1.46 0.85 2.86
+    rect nwell -2.585 3.32 2.585 6.275
+    rect nwell -0.85 1.92 0.85 3.32
     rect nwell -0.85 [expr {$periphery_height + 0.05}] 0.85 $top_y
 
     set pin_y [expr {$top_y - 0.25}]
