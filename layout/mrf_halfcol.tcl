@@ -436,11 +436,11 @@ proc periphery_port {s port} {
     stub [{*}$X 1.82] 2.76 3.56
     mcon [{*}$X 1.82] 2.76
     wire m1 0.29 [{*}$X 1.82] 2.76 [{*}$X 2.6] 2.76
-    via1 [{*}$X 2.02] 2.76
     via1 [{*}$X 2.6] 2.76
     # rd rises beside z rather than over it, and steps in to its pin at the edge
-    wire m2 0.14 [{*}$X 2.6] 2.76 [{*}$X 2.6] 7.47
-    wire m2 0.14 [{*}$X 2.02] -0.15 [{*}$X 2.02] 2.76
+    wire m2 0.14 [{*}$X 2.6] 0.2 [{*}$X 2.6] 7.47
+    wire m2 0.14 [{*}$X 2.02] 0.2 [{*}$X 2.6] 0.2
+    wire m2 0.14 [{*}$X 2.02] -0.15 [{*}$X 2.02] 0.2
 
     # BITLINES
     # bl_top comes down from the cells at |x| 2.51 to the sense gates and the precharge drains,
