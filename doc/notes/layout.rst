@@ -10,93 +10,111 @@ the GDS holds one cell and none of its contents can be taken for a schematic cel
 Floor plan
 ----------
 
-The column pitch is 8.2 um, and the block measures 8.5 x 53.7 um with the shared vss lines on its
+The column pitch is 8.2 um, and the block measures 8.5 x 52.9 um with the shared vss lines on its
 edges. Port A is drawn left of the centre line and port B is its mirror image, in the cells and in
 the periphery alike.
 
 * The eight cells are stacked at one pitch of 4.65 um, row 0 at the top, each 8.2 x 4.65 um.
-* Below row 7, at the end that meets the other half column, the periphery is 15.8 um tall. From
-  the cells down it holds the two latch output stages, the two latch cores, and the two
-  precharge and keeper groups.
-* The block is 456.7 um\ :sup:`2`, 57.1 um\ :sup:`2` per bit, of which 38.1 um\ :sup:`2` is the cell
+* Below row 7, at the end that meets the other half column, the periphery is 14.95 um tall. From
+  the cells down it holds the two precharge and keeper groups, the two latch cores and the two
+  latch output stages, so the bitlines stop at the top of the periphery and rd starts at its
+  bottom.
+* The block is 449.5 um\ :sup:`2`, 56.2 um\ :sup:`2` per bit, of which 38.1 um\ :sup:`2` is the cell
   itself.
 
 ================  =============================================================================
 Layer             What runs on it
 ================  =============================================================================
 li                device terminals, short links inside a cell, tap contacts
-met1              q and qb bars across each cell, the bitline jumper of each read stack, vss rails
-                  at every cell boundary, the routing tracks of the periphery
-met2              along the column: rbl at \|x\| 1.48 um, wwl_n at 2.24, wwl at 2.78, vdd at 0 and
-                  vss at 4.1 (on the column edge, so a neighbouring column can share it), and short
-                  stubs up to met3
+met1              q and qb bars across each cell, the nfa link of each read stack, vss rails at
+                  every cell boundary, the routing tracks of the periphery
+met2              along the column: rbl at \|x\| 2.51 um, wwl_n at 1.0, wwl at 3.68, vdd at 0 and
+                  vss at 4.1 (on the column edge, so a neighbouring column can share it); in each
+                  cell the wd stub at 3.32 and short stubs up to met3
 met3              across the column: wd, wd_n and rwl of each port (six tracks a cell), and in the
                   periphery pch_a_n, pch_b_n, rst_a, rst_b, rel and vvdd
 ================  =============================================================================
 
-In the periphery the write wordlines step out to \|x\| 3.4 and 3.7 um and run through to the
-bottom edge, so the other half column can continue them. bl_bot enters at the bottom at \|x\|
-1.48 um, in line with the bitline above, and rd leaves at the bottom at \|x\| 2.02 um. Every port
-of the subcircuit is labelled on its metal in the top cell.
+Just below the cells wwl steps from \|x\| 3.68 to 3.7 um and wwl_n from 1.0 to 1.7 um. wwl_n
+passes the precharge group inside the bitline and steps out to 3.4 um below the bitline's last
+via, so both lines reach the bottom edge at 3.4 and 3.7 um, where the other half column continues
+them. bl_bot enters at the bottom at \|x\| 1.48 um and rd leaves at the bottom at \|x\| 2.02 um. At
+the top edge the pins of wwl and wwl_n sit on their cell lines, at \|x\| 3.68 and 1.0 um. Every
+port of the subcircuit is labelled on its metal in the top cell.
 
 Cell
 ----
 
-* The read stack of a port is one strip of four devices with a bitline contact at each end: the
-  data device on q, the select on wwl_n, the select on wwl and the data device on wd. A met1 jumper
-  joins the two bitline contacts and carries the via to the bitline.
-* The foot is drawn as two 0.42 um fingers under the shared node of the two selects. The schematic
-  has one 0.84 um device, and LVS merges the fingers into it.
+* The read stack of a port is one strip: nfa, the select on wwl_n, the data device on q, the
+  bitline contact, the data device on wd, the select on wwl and nfa again. The two data devices
+  share one contacted bitline drain, as the schematic intends, and the via stack to the bitline
+  sits on it.
+* The foot is drawn as two 0.42 um fingers under the selects, with their drains under the nfa
+  ends of the strip and joined to them in li. A met1 link between the rows joins the two nfa
+  ends. The schematic has one 0.84 um device, and LVS merges the fingers into it.
+* The generated gate contacts of the foot are replaced by a poly bar with one contact between the
+  two sources, so the vss straps of the sources cross the bar in li.
 * Each data device and its select share uncontacted diffusion, as the schematic intends. The
-  generator draws a contact there, and the script erases it with its li. The two selects share
-  contacted diffusion with the foot.
-* The write access devices sit above the stack. Their gates share poly pads with the wwl select,
-  so one wwl line reaches all three.
+  generator draws a contact there, and the script erases it with its li.
+* The write access devices sit above the stack and share one gate pad. That pad and the pad of
+  the wwl select reach the wwl line at the cell edge in met1.
+* The wd stub runs nearly the full height of the cell between the bitline and wwl, and the wd_n
+  drop continues it above. wwl rises together with rwl at the start of a read and used to lift
+  the bitline just as it should fall. wd and wd_n settle before the wordlines rise, and the keeper
+  restores the bitline from their step.
 * The two hvt pull-ups sit in the n-well on the centre line, and q and qb cross the cell as met1
   bars at two heights. Port A has its storage nfet beside its wd access device and port B beside
   its wd_n access device, so the storage core is mirrored in outline but not device for device.
+  Port A's wd_n track runs beside the pad of the write devices, so its wd_n drop sits 0.05 um
+  further in than that of port B.
 
 The generators need a gate pitch of 0.54 um for two pads on the same side, which leaves 0.39 um of
-diffusion between gates, and each data device has its own contacted drain at an end of the
-strip. The extracted junctions of one port's read stack therefore differ from the schematic's
-estimates (``signoff extract signoff/halfcol.toml mrf_halfcol``, extracted layout against
+diffusion between gates, so the shared bitline drain is 0.39 um wide where a minimum contacted
+drain would be 0.29 um. nfa has four contacted ends where the schematic has one shared drain. The
+extracted junctions of one port's read stack therefore differ from the schematic's estimates
+(``signoff extract signoff/halfcol.toml mrf_halfcol``, extracted layout against
 ``cells/mrf_cell.spice``):
 
 ====================  =======================  =======================
 Node                  Schematic                Extracted
 ====================  =======================  =======================
-rbl, per cell         0.160 um2, 1.68 um       0.319 um2, 3.36 um
+rbl, per cell         0.160 um2, 1.68 um       0.214 um2, 1.88 um
 nqa and nwa, each     0.102 um2, 0.42 um       0.202 um2, 1.88 um
-nfa                   0.305 um2, 3.26 um       0.328 um2, 3.24 um
+nfa                   0.305 um2, 3.26 um       0.487 um2, 5.68 um
 ====================  =======================  =======================
 
 Wells and taps
 --------------
 
-* There are two n-wells. The vdd well is a 1.7 um stripe along the centre of the cells, widening
-  below row 7 to hold the hvt output pfets of both latches. The vvdd well is one band across the
-  periphery holding the precharge, keeper, sense and latch core pfets of both ports.
-* Every cell taps its own stretch of the vdd stripe, and each well has a tap in the periphery.
-  p-taps sit on every vss rail and on the vss track between the output stage and the latch core.
-  Every nfet body is on vss.
+* There are three n-wells. The vdd stripe is 1.7 um wide along the centre of the cells and ends at
+  the bottom rail of row 7. The vvdd well is one band across the upper periphery holding the
+  precharge, keeper, sense and latch core pfets of both ports. A second vdd well at the bottom
+  edge holds the hvt output pfets of both latches.
+* Every cell taps its own stretch of the vdd stripe, and each periphery well has a tap. p-taps sit
+  on every vss rail, beside the sense nfets on the bottom rail of row 7, and on the vss track
+  between the latch core and the output stage. Every nfet body is on vss.
 * The pfet generator wraps its gate pads in n-well as well. Those wells are erased and replaced by
-  the two drawn wells, because the n rows that share gate pads with the p rows sit inside that
-  margin.
+  the drawn wells, because the n rows that share gate pads with the p rows sit inside that margin.
 
 Periphery and symmetry
 ----------------------
 
-Each group is a p row over an n row whose gates share poly pads in a row between them, with li
+Each group is a p row and an n row whose gates share poly pads in a row between them, with li
 stubs from the contacts to met1 tracks on either side.
 
-* Precharge and keeper: the precharge pfet, the keeper (L 1.0 um) and the sense pfet in one row,
-  the sense nfet below on the sense pfet's pad. The keeper gate rises to the kb track.
+* Precharge and keeper: the sense nfet next to the cells, then the pads, then the precharge pfet,
+  the keeper (L 1.0 um) and the sense pfet in one row. The keeper gate drops to the kb track.
+* bl_top comes down from the cells at \|x\| 2.51 um to the sense gates and to a met1 track that
+  collects the precharge and keeper drains, and reaches its set input on its own met2 line at
+  0.94 um.
 * Latch core: the two set pfets over the two clear nfets. bl_top drives the pair at \|x\| 0.94 um
   and bl_bot the pair at 1.48 um, mirrored about the latch's x node, each reaching its shared pad by
   the same mcon and via1 onto its own met2 line. The hold, reset and feedback pairs follow on the
-  same pads row.
-* Output stage: the x and rel gates over their nfets, the output pfet over the output nfet.
-* bl_top leaves the cells at \|x\| 1.48 um and steps to 0.94 um above the latch core.
+  same pads row. x is gathered on a met1 bar laid over the p row and goes down one met2 lane at
+  0.55 um, which picks up the drain of its clear nfet on the way to the output stage.
+* Output stage: the output nfets sit under the latch's vss track, and the x, rel and output pfets
+  below them on vdd. z joins its three contacts right beside the devices, and rd runs down a lane
+  at 2.6 um beside z to its pin at the bottom edge.
 
 The keepers and latches of ports A and B are drawn by one procedure with the sign of x as its
 argument, so they are exact mirror images.
@@ -107,49 +125,73 @@ Results
 All figures are from the extracted layout unless the source says otherwise. The extracted
 figures in ``signoff/mrf.toml`` simulate the kit's standard cells from the kit's netlist, while
 ``signoff/halfcol.toml`` (kind analog) simulates them from their extracted layout, which explains
-the 63 ps between the two write-to-read figures.
+the 55 ps between the two write-to-read figures. The first drawing is the half column as it was
+before the read stack and periphery described here.
 
-=======================  ======================================  ======  =====================  ============
-Figure                   Command                                 Corner  Source                 Value
-=======================  ======================================  ======  =====================  ============
-mrf_halfcol.area_um2     ``signoff run signoff/halfcol.toml``            layout                 456.7
-mrf_halfcol.wiring_fF    same                                            extracted              212.1
-drc                      same                                            layout                 no violation
-lvs                      same                                            layout                 match
-write_to_read/schematic  same                                    ss      extracted half column  1.772 ns
-wtr.delay_ns             ``signoff sim signoff/mrf.toml wtr``    ss      extracted half column  1.709 ns
-wtr.delay_ns             same, before the half column was drawn  ss      schematic              1.330 ns
-wtr.errors               ``signoff sim signoff/mrf.toml wtr``    ss      extracted half column  0
-droop.droop_mv           ``signoff sim signoff/mrf.toml droop``  ff      extracted half column  1.7 mV
-droop.droop_mv           same, before the half column was drawn  ff      schematic              0 mV
-droop.dip_write_mv       ``signoff sim signoff/mrf.toml droop``  ff      extracted half column  47.3 mV
-droop.dip_write_mv       same, before the half column was drawn  ff      schematic              75.1 mV
-=======================  ======================================  ======  =====================  ============
+=====================  ==================================================  ======  =====================  ============
+Figure                 Command                                             Corner  Source                 Value
+=====================  ==================================================  ======  =====================  ============
+mrf_halfcol.area_um2   ``signoff run signoff/halfcol.toml``                        layout                 449.5
+mrf_halfcol.wiring_fF  same                                                        extracted              221.3
+drc                    same                                                        layout                 no violation
+lvs                    same                                                        layout                 match
+spec.write_to_read     same                                                ss      extracted half column  1.610 ns
+spec.write_to_read     same, first drawing                                 ss      extracted half column  1.772 ns
+wtr.delay_ns           ``signoff sim signoff/mrf.toml wtr --corner ss``    ss      extracted half column  1.555 ns
+wtr.delay_ns           same, first drawing                                 ss      extracted half column  1.709 ns
+wtr.delay_ns           same, before the half column was drawn              ss      schematic              1.330 ns
+wtr.errors             ``signoff sim signoff/mrf.toml wtr --corner ss``    ss      extracted half column  0
+droop.droop_mv         ``signoff sim signoff/mrf.toml droop --corner ff``  ff      extracted half column  1.6 mV
+droop.droop_mv         same, before the half column was drawn              ff      schematic              0 mV
+droop.dip_write_mv     ``signoff sim signoff/mrf.toml droop --corner ff``  ff      extracted half column  62.0 mV
+droop.dip_write_mv     same, first drawing                                 ff      extracted half column  47.3 mV
+droop.dip_write_mv     same, before the half column was drawn              ff      schematic              75.1 mV
+=====================  ==================================================  ======  =====================  ============
 
 DRC is the kit's KLayout deck and Magic's full rules. LVS matches 184 devices (200 before the
-foot fingers are merged) and 64 ports. The planted fault F3 (the keeper gate of port B wired to
-bl_b_top) is caught by lvs. The whole run took 195 CPU seconds, almost all of it the wtr bench.
+foot fingers are merged) and 64 ports. The planted fault F3 (the keeper gate of port B wired
+across to the sense gates on bl_b_top) is caught by lvs. The whole run took 197 CPU seconds,
+almost all of it the wtr bench.
 
-The extracted read is 0.38 ns slower than the schematic at ss. Copies of the wtr deck of each
-signoff run, with probes added on the half column (ngspice, ss), split it as follows:
+Copies of the wtr deck of each ``signoff sim`` run, with probes added on the half column (ngspice,
+ss), split the read as follows:
 
-=========================  =========  =========
-Step, 50 % to 50 %         Schematic  Extracted
-=========================  =========  =========
-rwl_a3 to bl_a_top         216 ps     378 ps
-bl_a_top to latch x        167 ps     309 ps
-x to z                     63 ps      100 ps
-z to rd_a                  89 ps      125 ps
-=========================  =========  =========
+=========================  =========  =============  =========
+Step, 50 % to 50 %         Schematic  First drawing  Extracted
+=========================  =========  =============  =========
+rwl_a3 to bl_a_top         216 ps     378 ps         311 ps
+bl_a_top to latch x        167 ps     309 ps         255 ps
+x to z                     63 ps      100 ps         84 ps
+z to rd_a                  89 ps      125 ps         107 ps
+=========================  =========  =============  =========
 
-Most of it is the bitline. The extraction puts 15.8 fF of wiring on bl_a_top against the 6.4 fF
-that stood for it, with 2.9 um2 and 30.6 um of junction. About a quarter of the bitline's length is
-in the periphery, where it runs down past the output stage and the latch core to the precharge
-group. The bitline falls more slowly, and the latch then trips later on the slower edge. The
-rwl, wd and wwl lines that rise for the read also couple into the bitline (1.3, 0.8 and 0.5 fF).
+The extraction now puts 11.2 fF of wiring on bl_a_top (15.8 fF in the first drawing) against the
+6.4 fF that stood for it, with 2.08 um2 and 18.7 um of junction (2.92 um2 and 30.6 um). Sharing
+the bitline drain removed the met1 jumper and half the drain junction of every cell, and turning
+the periphery over shortened the bitline's run there from about 15 um to 5.5 um. What is left is
+about 1.1 fF a cell: the six met3 tracks that cross the bitline, the met1 bars under it and its
+met2 neighbours, which share that charge between them whichever of them sits closest. Of the lines
+that rise with the read, wwl, whose line now runs at the cell edge behind the wd stubs, couples
+0.43 fF into the bitline, and rwl_a3 0.11 fF.
+
+The schematic has no wire load on the latch nodes. The extraction puts 2.4 fF of wiring on x,
+1.35 fF on z and 2.05 fF on rd_a. x matters most: in a copy of the wtr deck at ss, halving the
+wiring on x (3.4 fF at the time) made the read 47 ps faster, about as much as taking 2.2 fF off
+the bitline.
 
 The dip of an unread written row is smaller than on the schematic, because the same charge from
-the stack nodes now lands on a larger bitline.
+the stack nodes lands on a larger bitline. It has grown from the first drawing as the bitline got
+lighter and as the wd stubs took over from wwl as its neighbours.
+
+Three changes were drawn and measured and then not kept:
+
+* Bitlines on met4, with the wd_b track moved to leave room for the via stack: met4 picks up about
+  0.4 fF a cell where it crosses the six met3 tracks, and the bitline came out only 0.4 fF lighter
+  in all.
+* The rwl contact of the foot moved off the bitline: its drop then stood beside the bitline and no
+  longer screened wwl_n from it, and the bitline came out 0.1 fF heavier.
+* The output pfet as two 1.25 um fingers on a shared rd drain: rd lost 0.36 fF of wiring and
+  0.24 um2 of junction, but z gained 0.17 fF and wtr at ss went from 1.555 to 1.557 ns.
 
 Design failures
 ---------------
@@ -157,8 +199,9 @@ Design failures
 Foot nodes apart
    The first read stack was one strip with a foot finger at each end, so the shared node of the
    selects appeared at both ends with no room for a jumper past the bitline landing. LVS reported
-   two foot nets. The foot now sits under the shared node of the selects, and the bitline contacts
-   at both ends are joined in met1.
+   two foot nets. The foot then went under the shared node of the selects, with the bitline
+   contacts at both ends of the strip joined in met1. That stack gave way to the shared bitline
+   drain described above.
 
 No contact cut between devices of different width
    Where a 0.55 um data device and a 0.42 um select share a contact, the two generator contacts
@@ -173,7 +216,43 @@ Storage gate on the select pad
 
 Generator wells over the shared pads
    The pfet generator encloses its gate pads in n-well, which put the well within 0.34 um of the n
-   rows that share those pads. The generated wells are replaced by the two drawn wells.
+   rows that share those pads. The generated wells are replaced by the drawn wells.
+
+Foot poly under the data devices
+   The first shared-drain stack kept the foot fingers in the middle of the strip, which now held
+   the data devices. Their 0.55 um gates end 0.065 um lower than the selects' and came within
+   0.145 um of the foot's poly (poly.2 asks 0.21 um). The foot moved under the selects.
+
+li cut back at the foot sources
+   An li bar for nfa between the stack and the foot needed the li of the foot's source contacts cut
+   back to the contact. Both decks ask for 0.08 um of li beyond a contact on two opposite sides
+   (li.5). nfa is joined in met1 instead.
+
+nfa in two halves
+   With a foot finger under each select, each end of the strip had its own finger and nothing
+   joined the two ends. LVS found 16 devices and 16 nets more than the schematic, one foot finger
+   per port and cell left unmerged. A met1 link between the rows joins the two nfa ends.
+
+wd_n via of port A beside the wwl via
+   Port A's wd_n track lies just above the shared pad of the write devices, so its via2 stood
+   0.09 um from the wwl via on that pad (m2.2 asks 0.14 um). A first move of the drop to \|x\|
+   2.9 um put its via1 0.11 um from the qb bar (m1.2). The drop now steps 0.05 um inward from the
+   wd stub, which clears both.
+
+pch lines too close for their vias
+   After the periphery was turned over, the two precharge lines ran at a 0.6 um pitch, and the via2
+   pad on one came within 0.285 um of the other line (m3.2 asks 0.3 um). They run at a 0.65 um
+   pitch.
+
+Output well without its tap
+   Turned over, the vdd well of the output stage no longer covered the tap that ties it, so LVS
+   found the pfet bodies on a floating well and Magic asked for a tap in that well (nwell.4,
+   LU.3). The well now reaches down over its tap.
+
+Output pfet fingers outside the well
+   In the trial with the output pfet as two fingers, the second finger reached 0.36 um past the
+   vdd well of the output stage. Its diffusion then sat in the substrate and LVS reported vdd
+   shorted to vss. The trial widened the well before it was dropped for its result.
 
 Decks on the extracted netlist
    In the flat extracted netlist the inner nets of the half column are named ``xc3_q``, not
@@ -193,9 +272,9 @@ Droop taken for a unit slip
 Open items
 ----------
 
-* ``signoff run signoff/halfcol.toml`` holds write_to_read only once every listed cell has a
-  layout. The specification's row drives the extracted half column from the schematic write
-  driver, so the row stays open with 1.772 ns at ss measured on the extracted half column.
-* Decks that set initial conditions inside the half column (wtr, droop, pattern and sleep) now
-  reach its nets by their extracted names, so they no longer run with ``--schematic``.
+* Write-to-read through ``signoff sim signoff/mrf.toml wtr --corner ss`` is 1.555 ns on the
+  extracted half column. It has not been run with mismatch, nor with vvdd taken through the
+  header.
+* Decks that set initial conditions inside the half column (wtr, droop, pattern and sleep) reach
+  its nets by their extracted names, so they no longer run with ``--schematic``.
 * The pattern and sleep benches were not run with the extracted half column.
