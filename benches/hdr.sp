@@ -11,7 +11,7 @@ Header wake-up, drop and sleep current, driven by the sequencer in co-simulation
 .param trelease={twake - 3n}       $ rst_n rises in the cycle before the wake edge
 .param tsleep=75n                  $ rising edge that samples sleep high
 .param tstop=150n                  $ sleep current settles about 40 ns after dis rises
-.param cperiph=3p                  $ drivers, latches, precharge and phase generator on vvdd
+.param cperiph=10p                 $ drivers, latches, precharge and phase generator on vvdd
 .param iavg=3.5m ipeak=25m tpk=0.1n tflat=10p
 .param idc={iavg - ipeak*(tpk + tflat)/(tclk/2)}
 .param tload={twake + 3*tclk}      $ first phase A after wake
@@ -63,7 +63,7 @@ xseg0 on0 off0 off0 off0 on0 vdd0 vvdd0 0 mrf_hdr
 * PROBES
 .csparam tclk={tclk} twake={twake} tsleep={tsleep} tstop={tstop}
 .csparam tload={tload} tunload={tunload} vsupply={vdd}
-.save v(vvdd) i(vdd) i(vvvdd0) v(en_n0) v(en_n1) v(en_n2) v(en_n3) v(dis) v(run) v(clamp) v(ready)
+.save v(vvdd) i(vdd) i(vvvdd0) v(en_n0) v(en_n1) v(en_n2) v(en_n3) v(xhdr.g1) v(xhdr.g2) v(dis) v(run) v(clamp) v(ready)
 
 * CONTROL
 .control
@@ -74,6 +74,7 @@ let idd_ua = -i(vdd)*1e6
 let drop_mv_t = (vsupply - v(vvdd))*1e3
 let vvdd_mv = v(vvdd)*1e3
 let vhalf = vsupply/2
+let vten = vsupply*0.1
 let tw1 = twake + tclk
 let tw2 = twake + 2*tclk
 let tw3 = twake + 3*tclk
@@ -98,6 +99,8 @@ meas tran en0_s when v(en_n0)=$&vhalf fall=1 td=$&twake
 meas tran en1_s when v(en_n1)=$&vhalf fall=1 td=$&twake
 meas tran en2_s when v(en_n2)=$&vhalf fall=1 td=$&twake
 meas tran en3_s when v(en_n3)=$&vhalf fall=1 td=$&twake
+meas tran g1_s when v(xhdr.g1)=$&vten fall=1 td=$&twake
+meas tran g2_s when v(xhdr.g2)=$&vten fall=1 td=$&twake
 meas tran unclamp_s when v(clamp)=$&vhalf fall=1 td=$&twake
 meas tran run_s when v(run)=$&vhalf rise=1 td=$&twake
 meas tran ready_s when v(ready)=$&vhalf rise=1 td=$&twake
@@ -109,6 +112,8 @@ let wake_en0_ns = (en0_s - twake)*1e9
 let wake_en1_ns = (en1_s - twake)*1e9
 let wake_en2_ns = (en2_s - twake)*1e9
 let wake_en3_ns = (en3_s - twake)*1e9
+let wake_g1_ns = (g1_s - twake)*1e9
+let wake_g2_ns = (g2_s - twake)*1e9
 let wake_clamp_ns = (unclamp_s - twake)*1e9
 let wake_run_ns = (run_s - twake)*1e9
 let wake_ready_ns = (ready_s - twake)*1e9
@@ -119,6 +124,8 @@ echo "wake_en0_ns = $&wake_en0_ns"
 echo "wake_en1_ns = $&wake_en1_ns"
 echo "wake_en2_ns = $&wake_en2_ns"
 echo "wake_en3_ns = $&wake_en3_ns"
+echo "wake_g1_ns = $&wake_g1_ns"
+echo "wake_g2_ns = $&wake_g2_ns"
 echo "wake_clamp_ns = $&wake_clamp_ns"
 echo "wake_run_ns = $&wake_run_ns"
 echo "wake_ready_ns = $&wake_ready_ns"
