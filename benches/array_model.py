@@ -116,25 +116,33 @@ def pattern():
 
 
 SLEEP_CYCLE = 1  # the edge of this cycle samples sleep high
-WAKE_CYCLE = 9  # and this one samples it low
+ASLEEP_CYCLE = SLEEP_CYCLE + 2  # this edge raises dis, and clk stops low half a cycle later
+STOPPED_CYCLES = 100  # clk stays low this long while the sleep current settles
+CLOCKED_CYCLES = 4  # clk runs again for this many cycles before the wake edge
+WAKE_CYCLE = ASLEEP_CYCLE + 1 + STOPPED_CYCLES + CLOCKED_CYCLES  # this edge samples sleep low
 
 
 def sleep_pattern():
     """Data written, sleep requested during a port A column write, then the array read back after the wake-up.
 
     Both ports read a stored 1 just before sleep is sampled, so their rd must hold until rel falls. After the
-    wake-up each port reads a row that one half holds, and then rows that no column holds."""
+    wake-up port A reads the row that the interrupted write set in the left half, and port B reads the row that
+    it cleared there together with the row that the right half holds."""
     first_read = WAKE_CYCLE + WAKE_CYCLES
     phases = [
         Phase("a", 0, ALL_COLUMNS, (3,), (3,)),
         Phase("b", 0, RIGHT, (7,), (3,)),
         Phase("a", SLEEP_CYCLE, LEFT, (9,), (7, 9)),
         Phase("a", first_read, (), (), (9,)),
-        Phase("b", first_read, (), (), (7,)),
-        Phase("a", first_read + 1, (), (), (3,)),
-        Phase("b", first_read + 1, (), (), ALL_ROWS),
+        Phase("b", first_read, (), (), (3, 7)),
     ]
     return run(phases)
+
+
+def clock_cycles(last_cycle):
+    """The cycles whose edges the sleep bench's clock carries: all but the stopped stretch."""
+    stopped = range(ASLEEP_CYCLE + 1, WAKE_CYCLE - CLOCKED_CYCLES)
+    return [cycle for cycle in range(-WAKE_CYCLES, last_cycle + 1) if cycle not in stopped]
 
 
 # STIMULUS

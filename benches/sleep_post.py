@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the sleep bench: idd_ua, errors, hold_errors, wake_ns, inrush_ma and the peak of each wake step."""
+"""Figures of the sleep bench: idd_ua and its settling, errors, hold_errors, wake_ns, and the inrush of each wake step."""
 
 import os
 import re
@@ -13,7 +13,7 @@ import pattern_post as post  # noqa: E402
 import waveforms as wave  # noqa: E402
 
 HOLD_NS = 4.8  # rd of the last reads must hold until rel falls, 5 ns after the edge that samples sleep
-STEADY_NS = 7.0  # each of the two windows that show the sleep current has settled
+PLATES = tuple(f"i(@c.xdut.xhdr.xc{plate}.c1[i])" for plate in range(2))
 
 
 def edge(cycle, tclk_ns):
@@ -57,27 +57,56 @@ def sequencer_share():
     return float(found[1])
 
 
+def sleep_windows(tclk_ns):
+    """Two whole clock cycles with clk running, each from a quarter period before a rising edge.
+
+    They end a cycle before the wake edge. The cycle in which sleep falls is left out, because the breakpoints
+    of that edge moved the reading of the clock edges' charge by about 3 nA."""
+    wake = edge(model.WAKE_CYCLE, tclk_ns)
+    period = tclk_ns * 1e-9
+    late = (wake - 2.25 * period, wake - 1.25 * period)
+    return (late[0] - period, late[1] - period), late
+
+
+def wake_steps(vectors, tclk_ns):
+    """Peak supply current of each wake step, and the peaks of its two parts.
+
+    The header's part charges its own decoupling. The periphery's part is the rest of the supply current:
+    what passes the header into vvdd beyond the decoupling, and what the other blocks draw from vdd directly."""
+    time = vectors["time"]
+    current = -wave.vector(vectors, "i(vsupply)")
+    header = sum(wave.vector(vectors, name) for name in PLATES)
+    periphery = current - header
+    wake = edge(model.WAKE_CYCLE, tclk_ns)
+    figures = {}
+    for step in range(model.WAKE_CYCLES):
+        start, stop = wake + step * tclk_ns * 1e-9, wake + (step + 1) * tclk_ns * 1e-9
+        figures[f"inrush{step}_ma"] = wave.peak(time, current, start, stop) * 1e3
+        figures[f"header{step}_ma"] = wave.peak(time, header, start, stop) * 1e3
+        figures[f"periphery{step}_ma"] = wave.peak(time, periphery, start, stop) * 1e3
+    figures["inrush_ma"] = max(figures[f"inrush{step}_ma"] for step in range(model.WAKE_CYCLES))
+    return figures
+
+
 def measure(vectors, vdd, tclk_ns, sequencer_ua, phases=None):
     phases = phases or model.sleep_pattern()
     time = vectors["time"]
     current = -wave.vector(vectors, "i(vsupply)")
-    wake = edge(model.WAKE_CYCLE, tclk_ns)
-    late = wave.average(time, current, wake - (STEADY_NS + 0.5) * 1e-9, wake - 0.5e-9)
-    early = wave.average(time, current, wake - (2 * STEADY_NS + 0.5) * 1e-9, wake - (STEADY_NS + 0.5) * 1e-9)
+    early, late = (wave.average(time, current, *window) for window in sleep_windows(tclk_ns))
+    if not late > 0:
+        raise wave.WaveformError(f"sleep current of {late * 1e6:.4g} uA, not a current drawn from vdd")
     wrong = post.read_errors(vectors, phases, vdd, tclk_ns)
     after = [columns for phase, columns in zip(phases, wrong) if phase.cycle > model.WAKE_CYCLE]
-    steps = [wave.peak(time, current, wake + step * tclk_ns * 1e-9, wake + (step + 1) * tclk_ns * 1e-9) for step in range(3)]
     return {
         "idd_ua": late * 1e6 + sequencer_ua,
         "idd_transistors_ua": late * 1e6,
         "idd_early_ua": early * 1e6,
-        "settle_pct": abs(early - late) / late * 100 if late > 0 else float("nan"),
+        "settle_pct": abs(early - late) / late * 100,
         "seq_ua": sequencer_ua,
         "errors": sum(len(columns) for columns in after),
         "hold_errors": hold_errors(vectors, phases, vdd, tclk_ns, wrong),
         "wake_ns": wake_time(vectors, phases, vdd, tclk_ns, wrong),
-        "inrush_ma": max(steps) * 1e3,
-        **{f"inrush{step}_ma": value * 1e3 for step, value in enumerate(steps)},
+        **wake_steps(vectors, tclk_ns),
     }
 
 
