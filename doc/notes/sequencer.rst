@@ -10,37 +10,38 @@ the edge that samples sleep and rises half a cycle before the first phase A.
 In the transistor benches it runs in Icarus through d_cosim inside
 ``mrf_ctrl``, whose outputs reach the analog blocks through kit buffers on vdd.
 
-The header (``mrf_hdr``) has 1,520 um of hvt pfet at L 0.18 um in four segments
-(20, 150, 675 and 675 um), a 3 um discharge nfet and 5.5 pF of MIM decoupling.
-Segments 1 to 3 open through weak long-channel pull-downs, so their gates fall
-over about 2 ns at tt.
+The header (``mrf_hdr``) has 2,870 um of hvt pfet at L 0.18 um in four segments
+(20, 100, 1,350 and 1,350 um), a discharge nfet of four 3 um fingers and 5.5 pF of
+MIM decoupling. Segments 1 to 3 open through weak long-channel pull-downs. Segment 1's
+gate falls below a tenth of vdd 1.9 to 2.8 ns after its enable, and those of segments 2
+and 3 3.0 to 4.0 ns after theirs, before the first phase at 15 ns.
 
 Results
 -------
 
 All figures are from the schematic. Header figures come from
-``signoff sim signoff/mrf.toml hdr --corner C``, the sequencer share from
-``benches/seq_share.py`` with SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP set
-to the corner.
+``signoff sim signoff/mrf.toml hdr --corner C``, with the periphery stood for by 10 pF
+on vvdd, the sequencer share from ``benches/seq_share.py`` with SIGNOFF_PROCESS,
+SIGNOFF_VDD and SIGNOFF_TEMP set to the corner.
 
 ================  ======  ======  ======  ==============================
 Figure            tt      ss      ff      Note
 ================  ======  ======  ======  ==============================
-inrush_ma         5.22    6.76    3.28    limit 10, target 8
-inrush0_ma        2.27    1.39    3.28
-inrush1_ma        5.22    6.76    2.59
-inrush2_ma        2.08    1.92    2.10
+inrush_ma         7.69    6.21    7.12    limit 10
+inrush0_ma        2.33    1.42    3.38
+inrush1_ma        7.69    6.21    7.12
+inrush2_ma        2.33    3.25    2.29
 seg0_ma           2.47    1.50    3.58    at most 4.5 at ff
-drop_mv           9.8     11.9    8.6     mean, 3.5 mA load
-drop_peak_mv      66      77      60      25 mA, 0.2 ns at phase edges
+drop_mv           5.2     6.4     4.6     mean, 3.5 mA load
+drop_peak_mv      37      42      34      25 mA, 0.2 ns at phase edges
 vvdd_ready_v      1.80    1.70    1.90    15 ns after the wake edge
-idd_off_ua        0.0007  0.0006  0.0093  budget 1.5 at ff
+wake_g1_ns        7.59    7.47    8.21    gate of segment 1 at 10 % of vdd
+wake_g2_ns        13.84   13.57   14.41   gate of segment 2 at 10 % of vdd
+idd_off_ua        0.0013  0.0011  0.012   budget 0.05 at ff
 seq_ua            0.0063  0.0049  0.27    budget 0.5 at ff, Liberty
 ================  ======  ======  ======  ==============================
 
-The header's own vvdd capacitance is 5.8 pF (ss models, nominal capacitors),
-so vvdd carries about 8.8 pF with the 3 pF periphery. The kit's high
-capacitor corner adds about 11 % to the MIM plates, about 9.5 pF in all.
+The whole-macro figures of the wake are in the integration notes, section "Wake inrush".
 
 Failures met
 ------------
@@ -75,6 +76,13 @@ Inrush at ss
    segment 1 opens. Segment 1 was halved to 150 um with half the pull-down,
    which keeps the gate ramp rate and gives 6.8 mA. Segments 2 and 3 grew to
    675 um each to keep 1,520 um in all.
+
+Second wake step over the inrush limit
+   In the whole macro, segment 1 at 150 um on a 1 um pull-down drew 10.0 mA at ff and
+   8.4 mA at ss in the second wake step, against 2.6 mA in this bench. The periphery
+   behind vvdd takes about 10 pF of charge once its drivers wake near mid-supply, not the
+   3 pF the bench stood in for it. Segment 1 is now 100 um on a 0.5 um pull-down, and the
+   bench load is 10 pF, which puts this bench within 1 mA of the macro at ff and ss.
 
 Peak load stuck high
    A PULSE source with zero pulse width stayed at its peak, so the bench load
