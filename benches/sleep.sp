@@ -11,7 +11,6 @@ Power-down and wake-up of the whole macro with data retained, clk stopped while 
 
 * PARAMETERS
 .param tclk_ns=5.0
-.param first_edge_ns=2.5
 .param reset_ns=1.0
 
 * SOURCES
