@@ -45,8 +45,10 @@ low. ``idd_ua`` is the mean supply current over the last whole clock cycle befor
 sleep falls, plus the sequencer's share from the kit's Liberty (``benches/seq_share.py``).
 ``settle_pct`` compares that cycle with the one before it. The cycle in which sleep falls is left
 out, because the breakpoints of that edge moved the integrated charge of the clock edges by about
-3 nA. The same cycles read 2 to 5 nA lower with clk running than the last cycles with it stopped,
-which we take as the resolution of the reading, not as a current.
+3 nA. Each clk edge couples into the collapsed vvdd through the phase generator's input gates, and
+from there through the header's junctions and the drivers' wells into vdd, as spikes of 3 to 5 uA
+that carry no net charge. The same cycles read 2 to 5 nA lower with clk running than the last
+cycles with it stopped, which we take as the resolution of the reading, not as a current.
 
 Figures of ``signoff sim signoff/mrf.toml sleep --corner C`` (schematic):
 
