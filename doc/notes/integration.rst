@@ -163,9 +163,10 @@ The pattern at ss dropped vvdd by 101 mV in the phases that write all 16 columns
 project's 85 mV. The header's resistance, not its decoupling, set the drop: in the header testbench
 at ss the mean drop of 11.9 mV at 3.5 mA gives 3.4 ohm, and its 25 mA peaks of 0.2 ns dropped vvdd
 by 77 mV, close to their 85 mV through that resistance. Segments 2 and 3 are now 1,350 um each on
-fingers that share their diffusions, so vvdd sees the junctions of the first cut's 675 um. The pattern then drops vvdd by 58.7 mV at ss and 73.4 mV at ff (pattern
-testbench, schematic; ss run by hand on the deck that ``signoff sim`` wrote, ff through
-``signoff sim``). The setup margin is 286 ps at ss and 109 ps at ff (was 252 and 105).
+fingers that share their diffusions, so vvdd sees the junctions of the first cut's 675 um. The pattern then drops vvdd by 65.5 mV at tt, 58.7 mV at ss and 73.4 mV
+at ff (pattern testbench, schematic; ss run by hand on the deck that ``signoff sim`` wrote, tt and
+ff through ``signoff sim``). The setup margin is 176 ps at tt, 286 ps at ss and 109 ps at ff (was
+153, 252 and 105), and the active power at tt is 4.61 mW (was 4.57).
 
 Whole-macro operating point
 ---------------------------
@@ -224,6 +225,7 @@ Run                         CPU time  Notes
 sleep, tt                   8.0 min   580 ns, 525 of them asleep, 1,367 time points at ss
 sleep, ss                   8.4 min
 sleep, ff                   7.5 min
+pattern, tt                 27 min    the 250 MHz row taken out of a scratch configuration
 pattern, ff                 24 min    estimate: the 250 MHz run of the same command was
                                       stopped after about 6 CPU minutes
 pattern, ss                 39 min    the deck that ``signoff sim`` wrote, run by hand
