@@ -4,8 +4,9 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIG := signoff/mrf.toml
-# A whole-macro ngspice run holds about 5.5 GiB, so parallel runs follow memory, not cores
-JOBS ?= $(shell awk '/MemTotal/ {n = int($$2 / 5800000); print (n < 1) ? 1 : n}' /proc/meminfo)
+# A whole-macro ngspice run holds up to 5.6 GiB (5,840,000 kB resident), and four of them beside
+# smaller runs on 24 GiB were killed for memory, so parallel runs take 6.3 GB each and one core each
+JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ {n = int($$2 / 6300000); if (n > cores) n = cores; print (n < 1) ? 1 : n}' /proc/meminfo)
 
 GENERATED := netlist/mrf_array.spice netlist/mrf_top.spice benches/pattern_stim.spice benches/sleep_stim.spice
 

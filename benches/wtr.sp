@@ -35,7 +35,9 @@
 .csparam tend3={tk(3)+tclk_ns*0.5e-9}
 .csparam tcycle4={tk(4)}
 .csparam tend4={tk(4)+tclk_ns*0.5e-9}
-.csparam tstop={tk(4)+(tclk_ns*0.5+0.1)*1e-9}
+.csparam tcycle5={tk(5)}
+.csparam tend5={tk(5)+tclk_ns*0.5e-9}
+.csparam tstop={tk(5)+(tclk_ns*0.5+0.1)*1e-9}
 
 * SOURCES
 
@@ -59,18 +61,25 @@ vclk clk_source 0 pwl(0 0
 + {tk(4)+(tclk_ns-tedge_ns)*0.5e-9} {vdd} {tk(4)+(tclk_ns+tedge_ns)*0.5e-9} 0
 + {tk(5)-tedge_ns*0.5e-9} 0 {tk(5)+tedge_ns*0.5e-9} {vdd}
 + {tk(5)+(tclk_ns-tedge_ns)*0.5e-9} {vdd} {tk(5)+(tclk_ns+tedge_ns)*0.5e-9} 0
++ {tk(6)-tedge_ns*0.5e-9} 0 {tk(6)+tedge_ns*0.5e-9} {vdd}
 + )
 rclk clk_source clk_pin {rsource}
 
 * pins
-* cycle 1 writes a 1 into the row while reading it, cycle 2 reads it, cycle 3 clears it
-* while reading, cycle 4 reads the 0; cycle 0 is idle
-vwe we_source 0 pwl(0 0 {ton(1)} 0 {toff(1)} {vdd} {ton(2)} {vdd} {toff(2)} 0 {ton(3)} 0 {toff(3)} {vdd} {ton(4)} {vdd} {toff(4)} 0)
+* Row 3 lies on the drawn half column's own bitline (bl_top of the latch), row 11 on the other
+* half's (bl_bot). Cycle 0 clears the column. Cycle 1 writes a 1 into rows 3 and 11 while
+* reading row 3, cycle 2 reads row 3's stored 1, cycle 3 row 11's, cycle 4 clears both
+* while reading row 3, and cycle 5 reads the stored 0 of both rows at once.
+vwe we_source 0 pwl(0 0 {ton(0)} 0 {toff(0)} {vdd} {ton(2)} {vdd} {toff(2)} 0 {ton(4)} 0 {toff(4)} {vdd} {ton(5)} {vdd} {toff(5)} 0)
 rwe we_source we_pin {rsource}
 vwd wd_source 0 pwl(0 0 {ton(1)} 0 {toff(1)} {vdd} {ton(2)} {vdd} {toff(2)} 0)
 rwd wd_source wd_pin {rsource}
-vre re_source 0 pwl(0 0 {ton(1)} 0 {toff(1)} {vdd})
+vwd11 wd11_source 0 pwl(0 0 {ton(1)} 0 {toff(1)} {vdd} {ton(2)} {vdd} {toff(2)} 0)
+rwd11 wd11_source wd11_pin {rsource}
+vre re_source 0 pwl(0 0 {ton(1)} 0 {toff(1)} {vdd} {ton(3)} {vdd} {toff(3)} 0 {ton(4)} 0 {toff(4)} {vdd})
 rre re_source re_pin {rsource}
+vre11 re11_source 0 pwl(0 0 {ton(3)} 0 {toff(3)} {vdd} {ton(4)} {vdd} {toff(4)} 0 {ton(5)} 0 {toff(5)} {vdd})
+rre11 re11_source re11_pin {rsource}
 vidle idle_source 0 0
 ridle idle_source idle_pin {rsource}
 
@@ -145,7 +154,7 @@ xrow7 idle_pin idle_pin ph_a clamp wd_a7 wd_a_n7 rwl_a7 vvdd vpwr vss wtr_row
 xrow8 idle_pin idle_pin ph_a clamp wd_a8 wd_a_n8 rwl_a8 vvdd vpwr vss wtr_row
 xrow9 idle_pin idle_pin ph_a clamp wd_a9 wd_a_n9 rwl_a9 vvdd vpwr vss wtr_row
 xrow10 idle_pin idle_pin ph_a clamp wd_a10 wd_a_n10 rwl_a10 vvdd vpwr vss wtr_row
-xrow11 idle_pin idle_pin ph_a clamp wd_a11 wd_a_n11 rwl_a11 vvdd vpwr vss wtr_row
+xrow11 wd11_pin re11_pin ph_a clamp wd_a11 wd_a_n11 rwl_a11 vvdd vpwr vss wtr_row
 xrow12 idle_pin idle_pin ph_a clamp wd_a12 wd_a_n12 rwl_a12 vvdd vpwr vss wtr_row
 xrow13 idle_pin idle_pin ph_a clamp wd_a13 wd_a_n13 rwl_a13 vvdd vpwr vss wtr_row
 xrow14 idle_pin idle_pin ph_a clamp wd_a14 wd_a_n14 rwl_a14 vvdd vpwr vss wtr_row
@@ -186,10 +195,11 @@ xrowcell14 wwl_other wwl_other_n wd_a3 wd_a_n3 rwl_a3 vvdd vss vvdd vss vvdd vss
 xrowcell15 wwl_other wwl_other_n wd_a3 wd_a_n3 rwl_a3 vvdd vss vvdd vss vvdd vss vvdd vpwr vss mrf_cell
 
 * initial state
-* every cell holds 0, every latch is reset and every bitline precharged
-.ic v(xcol.xh.xc0_q)=0 v(xcol.xh.xc0_qb)={vdd} v(xcol.xh.xc1_q)=0 v(xcol.xh.xc1_qb)={vdd} v(xcol.xh.xc2_q)=0 v(xcol.xh.xc2_qb)={vdd}
-.ic v(xcol.xh.xc3_q)=0 v(xcol.xh.xc3_qb)={vdd} v(xcol.xh.xc4_q)=0 v(xcol.xh.xc4_qb)={vdd} v(xcol.xh.xc5_q)=0 v(xcol.xh.xc5_qb)={vdd}
-.ic v(xcol.xh.xc6_q)=0 v(xcol.xh.xc6_qb)={vdd} v(xcol.xh.xc7_q)=0 v(xcol.xh.xc7_qb)={vdd} v(xcol.xc8.q)=0 v(xcol.xc8.qb)={vdd}
+* The cells of the other half, the latches of the other columns and the other half bitlines
+* start from rest. The drawn half column gets no .ic: under a planted schematic fault it no
+* longer matches its schematic, its inner nets lose their names, and an .ic on a missing net
+* stops ngspice. Cycle 0 clears its cells, and each phase resets its latches.
+.ic v(xcol.xc8.q)=0 v(xcol.xc8.qb)={vdd}
 .ic v(xcol.xc9.q)=0 v(xcol.xc9.qb)={vdd} v(xcol.xc10.q)=0 v(xcol.xc10.qb)={vdd} v(xcol.xc11.q)=0 v(xcol.xc11.qb)={vdd}
 .ic v(xcol.xc12.q)=0 v(xcol.xc12.qb)={vdd} v(xcol.xc13.q)=0 v(xcol.xc13.qb)={vdd} v(xcol.xc14.q)=0 v(xcol.xc14.qb)={vdd}
 .ic v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdd} v(xrowcell1.q)=0 v(xrowcell1.qb)={vdd} v(xrowcell2.q)=0 v(xrowcell2.qb)={vdd}
@@ -198,12 +208,12 @@ xrowcell15 wwl_other wwl_other_n wd_a3 wd_a_n3 rwl_a3 vvdd vss vvdd vss vvdd vss
 .ic v(xrowcell9.q)=0 v(xrowcell9.qb)={vdd} v(xrowcell10.q)=0 v(xrowcell10.qb)={vdd} v(xrowcell11.q)=0 v(xrowcell11.qb)={vdd}
 .ic v(xrowcell12.q)=0 v(xrowcell12.qb)={vdd} v(xrowcell13.q)=0 v(xrowcell13.qb)={vdd} v(xrowcell14.q)=0 v(xrowcell14.qb)={vdd}
 .ic v(xrowcell15.q)=0 v(xrowcell15.qb)={vdd}
-.ic v(xcol.xh.xlatch_a_x)=0 v(xcol.xh.xlatch_a_hold)={vdd} v(xcol.xh.xlatch_b_x)=0 v(xcol.xh.xlatch_b_hold)={vdd}
 .ic v(xrst_a_load.x)=0 v(xrst_a_load.hold)={vdd} v(xrst_b_load.x)=0 v(xrst_b_load.hold)={vdd}
-.ic v(xcol.xh.bl_a_top)={vdd} v(xcol.bl_a_bot)={vdd} v(xcol.xh.bl_b_top)={vdd} v(xcol.bl_b_bot)={vdd}
+.ic v(xcol.bl_a_bot)={vdd} v(xcol.bl_b_bot)={vdd}
 
 * PROBES
-.save v(wd_pin) v(rd_a) v(rwl_a3) v(wwl_a) v(wwl_a_n) v(wd_a3) v(wd_a_n3) v(we_en) v(xrow3.re_in) v(xcol.xh.xc3_q)
+.save v(wd_pin) v(rd_a) v(rwl_a3) v(rwl_a11) v(wwl_a) v(wwl_a_n) v(wd_a3) v(wd_a_n3) v(we_en)
+.save v(xrow3.re_in) v(xrow11.re_in)
 
 * header drop
 .save v(vvdd)
@@ -220,55 +230,64 @@ meas tran rd_cycle1 find v(rd_a) at=$&tend1
 meas tran rd_cycle2 find v(rd_a) at=$&tend2
 meas tran rd_cycle3 find v(rd_a) at=$&tend3
 meas tran rd_cycle4 find v(rd_a) at=$&tend4
+meas tran rd_cycle5 find v(rd_a) at=$&tend5
 
-* setup inside the macro: earliest wordline against the latest settled input, cycles 1 to 4
+* setup inside the macro: earliest wordline against the latest settled input, cycles 1 to 5;
+* we stays high from cycle 0 into cycle 1, so its edges are timed in cycles 2, 4 and 5
 meas tran t_rwl_cycle1 when v(rwl_a3)=$&vhalf rise=1 td=$&tcycle1
 meas tran t_wwl_cycle1 when v(wwl_a)=$&vhalf rise=1 td=$&tcycle1
 meas tran t_wd_cycle1 when v(wd_a3)=$&vhigh rise=1 td=$&tcycle1
 meas tran t_wd_n_cycle1 when v(wd_a_n3)=$&vlow fall=1 td=$&tcycle1
-meas tran t_wwl_a_n_cycle1 when v(wwl_a_n)=$&vlow fall=1 td=$&tcycle1
-meas tran t_we_en_cycle1 when v(we_en)=$&vhigh rise=1 td=$&tcycle1
 meas tran t_re_in_cycle1 when v(xrow3.re_in)=$&vhigh rise=1 td=$&tcycle1
 meas tran t_rwl_cycle2 when v(rwl_a3)=$&vhalf rise=1 td=$&tcycle2
 meas tran t_wd_cycle2 when v(wd_a3)=$&vlow fall=1 td=$&tcycle2
 meas tran t_wd_n_cycle2 when v(wd_a_n3)=$&vhigh rise=1 td=$&tcycle2
 meas tran t_wwl_a_n_cycle2 when v(wwl_a_n)=$&vhigh rise=1 td=$&tcycle2
 meas tran t_we_en_cycle2 when v(we_en)=$&vlow fall=1 td=$&tcycle2
-meas tran t_rwl_cycle3 when v(rwl_a3)=$&vhalf rise=1 td=$&tcycle3
-meas tran t_wwl_cycle3 when v(wwl_a)=$&vhalf rise=1 td=$&tcycle3
-meas tran t_wwl_a_n_cycle3 when v(wwl_a_n)=$&vlow fall=1 td=$&tcycle3
-meas tran t_we_en_cycle3 when v(we_en)=$&vhigh rise=1 td=$&tcycle3
+meas tran t_rwl_cycle3 when v(rwl_a11)=$&vhalf rise=1 td=$&tcycle3
+meas tran t_re_in_cycle3 when v(xrow11.re_in)=$&vhigh rise=1 td=$&tcycle3
+meas tran t_re_off_cycle3 when v(xrow3.re_in)=$&vlow fall=1 td=$&tcycle3
 meas tran t_rwl_cycle4 when v(rwl_a3)=$&vhalf rise=1 td=$&tcycle4
-meas tran t_wwl_a_n_cycle4 when v(wwl_a_n)=$&vhigh rise=1 td=$&tcycle4
-meas tran t_we_en_cycle4 when v(we_en)=$&vlow fall=1 td=$&tcycle4
+meas tran t_wwl_cycle4 when v(wwl_a)=$&vhalf rise=1 td=$&tcycle4
+meas tran t_wwl_a_n_cycle4 when v(wwl_a_n)=$&vlow fall=1 td=$&tcycle4
+meas tran t_we_en_cycle4 when v(we_en)=$&vhigh rise=1 td=$&tcycle4
+meas tran t_re_in_cycle4 when v(xrow3.re_in)=$&vhigh rise=1 td=$&tcycle4
+meas tran t_rwl_cycle5 when v(rwl_a3)=$&vhalf rise=1 td=$&tcycle5
+meas tran t_rwl11_cycle5 when v(rwl_a11)=$&vhalf rise=1 td=$&tcycle5
+meas tran t_wwl_a_n_cycle5 when v(wwl_a_n)=$&vhigh rise=1 td=$&tcycle5
+meas tran t_we_en_cycle5 when v(we_en)=$&vlow fall=1 td=$&tcycle5
+meas tran t_re_in_cycle5 when v(xrow11.re_in)=$&vhigh rise=1 td=$&tcycle5
 
-* sag of the data line that sources the flipping current, whole row written in cycles 1 and 3
+* sag of the data line that sources the flipping current, whole row written in cycles 1 and 4
 meas tran wd_min_cycle1 min v(wd_a3) from=$&t_wd_cycle1 to=$&tend1
-meas tran wd_n_min_cycle3 min v(wd_a_n3) from=$&tcycle3 to=$&tend3
+meas tran wd_n_min_cycle4 min v(wd_a_n3) from=$&tcycle4 to=$&tend4
 
 let delay_ns = t_write_read*1e9
-let errors = (rd_cycle1 lt vhalf) + (rd_cycle2 lt vhalf) + (rd_cycle3 gt vhalf) + (rd_cycle4 gt vhalf)
+let errors = (rd_cycle1 lt vhalf) + (rd_cycle2 lt vhalf) + (rd_cycle3 lt vhalf) + (rd_cycle4 gt vhalf) + (rd_cycle5 gt vhalf)
 compose wordline1 values $&t_rwl_cycle1 $&t_wwl_cycle1
-compose settled1 values $&t_wd_cycle1 $&t_wd_n_cycle1 $&t_wwl_a_n_cycle1 $&t_we_en_cycle1 $&t_re_in_cycle1
+compose settled1 values $&t_wd_cycle1 $&t_wd_n_cycle1 $&t_re_in_cycle1
 compose wordline2 values $&t_rwl_cycle2
 compose settled2 values $&t_wd_cycle2 $&t_wd_n_cycle2 $&t_wwl_a_n_cycle2 $&t_we_en_cycle2
-compose wordline3 values $&t_rwl_cycle3 $&t_wwl_cycle3
-compose settled3 values $&t_wwl_a_n_cycle3 $&t_we_en_cycle3
-compose wordline4 values $&t_rwl_cycle4
-compose settled4 values $&t_wwl_a_n_cycle4 $&t_we_en_cycle4
+compose wordline3 values $&t_rwl_cycle3
+compose settled3 values $&t_re_in_cycle3 $&t_re_off_cycle3
+compose wordline4 values $&t_rwl_cycle4 $&t_wwl_cycle4
+compose settled4 values $&t_wwl_a_n_cycle4 $&t_we_en_cycle4 $&t_re_in_cycle4
+compose wordline5 values $&t_rwl_cycle5 $&t_rwl11_cycle5
+compose settled5 values $&t_wwl_a_n_cycle5 $&t_we_en_cycle5 $&t_re_in_cycle5
 let margin1 = vecmin(wordline1) - vecmax(settled1)
 let margin2 = vecmin(wordline2) - vecmax(settled2)
 let margin3 = vecmin(wordline3) - vecmax(settled3)
 let margin4 = vecmin(wordline4) - vecmax(settled4)
-compose margin values $&margin1 $&margin2 $&margin3 $&margin4
+let margin5 = vecmin(wordline5) - vecmax(settled5)
+compose margin values $&margin1 $&margin2 $&margin3 $&margin4 $&margin5
 let setup_ps = vecmin(margin)*1e12
 echo "delay_ns = $&delay_ns"
 echo "errors = $&errors"
 echo "setup_ps = $&setup_ps"
-let wd_sag_pct = 100*(1 - (wd_min_cycle1 + wd_n_min_cycle3 - abs(wd_min_cycle1 - wd_n_min_cycle3))/2/(2*vhalf))
+let wd_sag_pct = 100*(1 - (wd_min_cycle1 + wd_n_min_cycle4 - abs(wd_min_cycle1 - wd_n_min_cycle4))/2/(2*vhalf))
 echo "wd_sag_pct = $&wd_sag_pct"
 
-* header drop, cycles 1 to 4
+* header drop, cycles 1 to 5
 meas tran vvdd_min min v(vvdd) from=$&tcycle1 to=$&tstop
 let vvdd_drop_mv = (2*vhalf - vvdd_min)*1e3
 echo "vvdd_drop_mv = $&vvdd_drop_mv"

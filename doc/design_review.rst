@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice by reading, before design work, by reviewers who had no part in it. They worked
-concrete cases through it and recomputed its budgets. The estimates below are theirs and are not measurements.
-Each case that held for the plan is listed with the fix that was made and the test or run that covers it. Where
-that test is not built yet, the case stands on signoff/pending.
+The plan was reviewed by reading, before design work, by reviewers who had no part in it. They worked concrete
+cases through it and recomputed its budgets. The first whole-macro build and the revised plan were reviewed the
+same way, with a few benches rerun. Estimates in the tables are the reviewers' and are not measurements. Each
+case is listed with the fix that was made and the test or run that covers it. Where that test is not built yet,
+the case stands on signoff/pending.
 
 First review
 ------------
@@ -86,8 +87,11 @@ First review
        set from memory.
      - CI log and the design notes.
 
-Second review
--------------
+Review of the first build
+-------------------------
+
+The first whole-macro build was read (netlists, benches, notes), and a few of its benches were rerun
+along with small leakage decks of one latch, one cell and single devices at ff 1.9 V 105 C.
 
 .. list-table::
    :header-rows: 1
@@ -99,26 +103,152 @@ Second review
      - Fix
      - Covered by
    * - 11
+     - Asleep at ff 1.9 V 105 C, each ``mrf_latch`` drew 162 nA from vdd through the svt pfet of its
+       output stage, which holds 1.9 V while rd is low. The 32 latches gave 5.2 uA of the 6.79 uA that
+       the sleep bench showed, against the 4 uA limit.
+     - high
+     - Every pfet of the latch on vdd is hvt, and the output pfet is widened from 1.68 to 2.5 um to
+       keep rd's edge.
+     - sleep bench at ff (``sleep_current``), wtr at ss after the change (1.330 ns against 1.322 ns).
+   * - 12
+     - The sleep bench read the current 20 to 30 ns into sleep. At ff it still fell by 19 % between its
+       two windows, and at ss -40 C it read 1.59 uA, where leakage is negligible, so the figure held
+       displacement current of nodes still settling.
+     - high
+     - The current at ss was the decay of the wordline drivers' high nodes, which follow the
+       collapsing vvdd only to a threshold above it and then discharge by subthreshold conduction,
+       through junctions facing wells on vdd, as 1/t. The bench stops clk half a cycle after dis
+       rises, holds it for 500 ns of sleep, runs it again for four cycles and reads the last whole
+       cycle before the one in which sleep falls. The wells stay on vdd (see finding 19).
+     - sleep bench: ``settle_pct`` at every corner (project row ``sleep_settled``, at most 5 %),
+       and the settled current broken down by block at ff in the integration notes.
+   * - 13
+     - The wake peak was 9.83 mA at tt and 9.87 mA at ff against 10 mA, with no room for mismatch,
+       extraction or the fast-cold crossing.
+     - medium
+     - The phase replicas and the clock buffer are gated by the run latches (finding 21). Segment 1
+       is 100 um on a slower gate, and the header bench loads vvdd with 10 pF.
+     - sleep bench: every wake step at most 8.5 mA at tt, ss and ff (project row
+       ``wake_step_inrush``), with the header's and the periphery's share of each step in the
+       integration notes; ``make crossings`` at ff 1.9 V -40 C.
+   * - 14
+     - The pattern at ss dropped vvdd by 101 mV (127 mV at ff) in phases that write all 16 columns,
+       against the project's 85 mV.
+     - medium
+     - Segments 2 and 3 are 1,350 um each on fingers that share their diffusions, so vvdd sees the
+       junctions of the first cut's 675 um. They open on a charged vvdd and leak about 0.03 nA per um
+       at ff, so the width costs neither inrush nor sleep current.
+     - pattern bench at ss (``vvdd_drop``).
+   * - 15
+     - The wtr bench took vvdd from an ideal source, so its write-to-read left out the header's drop of
+       over 100 mV.
+     - medium
+     - vvdd of the wtr bench comes through a sixteenth of ``mrf_hdr`` (every segment and the
+       decoupling), every segment on.
+     - wtr at ss through ``signoff/mrf.toml`` and on the extracted half column through
+       ``signoff/halfcol.toml``.
+   * - 16
+     - CI took 57 minutes on 8 cores and 168 CPU minutes. CI is stopped at 120 minutes and a later
+       machine may have 2 cores, while the layout, mismatch, model and flow benches were still to come.
+     - high
+     - A cap on the CPU time of CI's simulations, set in finding 17.
+     - CPU time of every CI run in the integration notes.
+
+Review of the revised plan
+--------------------------
+
+The revised plan and the netlists were read, and cases were worked by hand, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The first cut ran at 16 to 22 CPU-s per simulated ns, not 10. The seven whole-macro runs that the
+       locked rows name already cost about 168 CPU minutes.
+     - high
+     - CI's simulations take at most 180 CPU minutes in all, each whole-macro run at most 35 at ss.
+       The pattern and sleep benches start with ``uic`` and set their cells, latches and
+       bitlines by ``.ic``, which saved the operating point of about 5 CPU minutes a run. The
+       sleep bench waits out its settling with clk stopped.
+     - CPU time of every CI run in the integration notes.
+   * - 18
+     - The model's write-to-read was to take the wtr deck's own figure as its parameter, so its 15 %
+       agreement with that deck would hold for any netlist, and a planted slow latch would pass.
+     - high
+     - The model's write-to-read is the sum of separately characterised stages (write driver into a
+       row, wordline driver, phase replica, one read stack against the keeper, latch into 10 fF),
+       compared with the whole-column wtr deck.
+     - model bench (``model_agreement``) and fault F2 through a project row of the model at ss, not
+       built yet (signoff/pending).
+   * - 19
+     - The sleep current at ss -40 C read 1.59 uA, where leakage is negligible. After the latch fix the
+       ff floor is about 0.4 uA, so this current decides both the limit and the stretch row.
+     - medium
+     - Each block's current from vdd was measured on its own source: 90 % came through the wells
+       of the wordline drivers, the tail of finding 12. With those pfet bodies on vvdd the tail was
+       gone, but vvdd then charges their wells at wake and the largest wake step rose from 7.29 to
+       7.63 mA at ff. The bodies stay on vdd, since the sleep current is a tenth of its limit and
+       the inrush is the tighter row, and the bench reads the current once the tail has decayed.
+     - sleep bench at ss, tt and ff (``sleep_current`` at ff, stretch ``sleep_current_2ua``,
+       ``sleep_settled``), per-block breakdown in the integration notes.
+   * - 20
+     - A clock buffer that the flow's clock tree puts between the clk pin and the root OR gate keeps
+       toggling in sleep, about 4.6 uA for 12 fF at 200 MHz and 1.9 V.
+     - high
+     - The clock tree is built on the gated clock only, the flow script fails when the clk pin drives
+       anything but the OR gate, and the sleep figure takes the sequencer's cells from the routed
+       netlist.
+     - flow bench and the sleep bench's sequencer share, not built yet (signoff/pending).
+   * - 21
+     - The wake peak at ff was mostly periphery current. The phase replicas and the clock buffer toggle
+       with clk once vvdd is up, whether run is high or not.
+     - medium
+     - The replicas' inputs are gated by the run latches (a NAND and an AND of the buffered clk with
+       run), so with run low they no longer toggle.
+     - sleep bench: header and periphery share of each wake step (integration notes), and
+       ``wake_step_inrush``.
+
+Review of the sequencing
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
      - A stored 1 read through port A in the phase that starts at the edge sampling sleep high clears about
        3 ns later, because every latch was held in reset while run is low. Pins promise rd until 5 ns.
      - high
      - The latch reset is held only while run and rel are both low, and the reset pulse is gated by run.
      - sleep bench: both ports read a stored 1 just before sleep and rd is checked 4.8 ns after the edge
        (hold_errors, project row ``sleep_hold``).
-   * - 12
+   * - 23
      - A sleep pulse sampled high at 0 ns and low at 5 ns finished the entry before waking, so the first read
        came 27 ns after the wake request, and a write issued 15 ns after it was dropped.
      - high
      - If sleep is sampled low before the last entry step, the entry is abandoned and the wake-up starts at
        that edge with the header segments still on.
      - one-cycle and two-cycle sleep pulses in the sequencer bench, which is not built yet.
-   * - 13
+   * - 24
      - The whole array never runs under mismatch, so a column whose driver mismatch eats the 100 ps select
        margin can latch a false 1.
      - medium
      - Mismatch runs of the pattern as a make target, and a few mismatch seeds of wtr and droop in CI.
-     - not built yet.
-   * - 14
+     - ``make mismatch`` (the pattern, two seeds at ss and two at ff, results in the corner notes) and
+       the project rows ``write_to_read_mismatch``, ``column_function_mismatch``,
+       ``bitline_droop_mismatch`` and ``write_dip_mismatch`` (three seeds each).
+   * - 25
      - An AND clock gate can cut a short pulse into the sequencer clock when sleep falls while clk is high, and
        an OR gate gives a short low pulse if sleep may change late in the cycle.
      - medium

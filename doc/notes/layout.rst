@@ -269,6 +269,18 @@ Droop taken for a unit slip
    signoff took a figure that far below its 150 mV limit for a missing unit prefix. The droop
    bench now lists ``droop_mv`` in ``as_printed``.
 
+Planted fault on the extracted half column
+   CI's run of fault F1 (read selects exchanged in ``mrf_cell``) stopped ngspice with an ``.ic``
+   syntax error. The patched cell no longer matches the layout, so the extracted half column
+   loses the names that the match gives its inner nets (``xc3_q`` becomes ``net_n3_685_15_69``),
+   and the wtr deck's ``.ic`` on them named missing nodes. The fault would not have been seen
+   anyway: the extraction keeps the correct selects, and the deck read only row 3, which is drawn.
+   The wtr deck now sets no initial condition inside the half column (cycle 0 clears the column)
+   and also reads a stored 1 of row 11, which lies on the other half bitline and is simulated
+   from the schematic. On a patched copy of the project, ``signoff run signoff/halfcol.toml
+   --only spec`` ran and printed ``errors = 1`` (row 11's stored read). Without the patch,
+   ``signoff sim signoff/mrf.toml wtr --corner ss`` gives 0.
+
 Open items
 ----------
 
