@@ -15,11 +15,14 @@
 .param tedge_ns=0.08
 .param rsource=100
 .param cload_rd=10f
-.param cwire_row=16f      $ 80 um across 16 cells
-.param cwire_column=12.8f $ 64 um over 16 cells
-.param cwire_phase=30f    $ 150 um
-.param cwire_pch=20f      $ 100 um
-.param cwire_rst=16f      $ 80 um
+.param cwire_wd=46.2f     $ the other 15 columns at 3.08 fF, from the extracted half column
+.param cwire_wd_n=35.4f   $ at 2.36 fF
+.param cwire_rwl=46.7f    $ at 3.11 fF
+.param cwwl_column=41f    $ a column's wwl, two halves at 20.5 fF
+.param cwwl_n_column=25.8f $ a column's wwl_n, two halves at 12.9 fF
+.param cwire_phase=42f    $ 210 um
+.param cwire_pch=32.1f    $ the other 15 columns at 2.14 fF
+.param cwire_rst=36.6f    $ the other 15 columns at 2.44 fF
 .param hdr_share=0.0625   $ one column of 16
 .func tk(k) {(tstart_ns + k*tclk_ns)*1e-9}
 .func ton(k) {tk(k) + (tlaunch_ns - tedge_ns/2)*1e-9}
@@ -115,9 +118,9 @@ xwdbuf wd_pin vss vss vvdd vvdd wd_in sky130_fd_sc_hd__buf_2
 xwd wd_in wd wd_n vvdd vss mrf_wdrv
 xrebuf re_pin vss vss vvdd vvdd re_in sky130_fd_sc_hd__buf_2
 xrwl re_in ph_a clamp rwl vvdd vpwr vss mrf_wldrv
-cwd wd vss {cwire_row}
-cwd_n wd_n vss {cwire_row}
-crwl rwl vss {cwire_row}
+cwd wd vss {cwire_wd}
+cwd_n wd_n vss {cwire_wd_n}
+crwl rwl vss {cwire_rwl}
 .ends
 
 * column select
@@ -176,8 +179,8 @@ xwebuf_other we_pin vss vss vvdd vvdd we_other_in sky130_fd_sc_hd__buf_2
 xwe_other we_other_in we_other_en wwl_other_n vvdd vss mrf_wdrv
 xwwl_other we_other_en ph_a clamp wwl_other vvdd vpwr vss mrf_wldrv
 * one driver stands for 15, each of which drives 16 cells and 64 um, so its line carries one column's wire
-cwwl_other wwl_other vss {cwire_column}
-cwwl_other_n wwl_other_n vss {cwire_column}
+cwwl_other wwl_other vss {cwwl_column}
+cwwl_other_n wwl_other_n vss {cwwl_n_column}
 xrowcell1 wwl_other wwl_other_n wd_a3 wd_a_n3 rwl_a3 vvdd vss vvdd vss vvdd vss vvdd vpwr vss mrf_cell
 xrowcell2 wwl_other wwl_other_n wd_a3 wd_a_n3 rwl_a3 vvdd vss vvdd vss vvdd vss vvdd vpwr vss mrf_cell
 xrowcell3 wwl_other wwl_other_n wd_a3 wd_a_n3 rwl_a3 vvdd vss vvdd vss vvdd vss vvdd vpwr vss mrf_cell

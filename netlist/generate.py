@@ -9,13 +9,19 @@ COLUMNS = 16
 PORTS = ("a", "b")
 FF_PER_UM = 0.2
 
-# Estimated wire lengths, um, for a cell 5.0 um wide and 4.0 um tall
-ROW_LINE_UM = 80
-PRECHARGE_LINE_UM = 100
-RESET_LINE_UM = 80
-PHASE_LINE_UM = 150
-RELEASE_LINE_UM = 80
-CLAMP_LINE_UM = 200
+# Wiring of the lines across the array, fF a column, from the extraction of the drawn half column
+# (signoff/halfcol.toml, every coupling counted as a load to ground). Rows 0 to 7 and the
+# precharge, reset and release lines are drawn in every column's half column, so only rows 8 to
+# 15, whose half column is still to be drawn as its mirror, get these figures.
+DRAWN_ROWS = range(8)
+ROW_LINE_FF = {("a", "wdl"): 3.08, ("a", "wdl_n"): 2.36, ("a", "rwl"): 3.11,
+               ("b", "wdl"): 3.48, ("b", "wdl_n"): 2.55, ("b", "rwl"): 3.11}
+
+# Estimated wire lengths, um, of the lines outside the array, for the drawn pitch of 8.2 x 4.65 um:
+# the phase lines pass the 16 row drivers (74 um) and the 16 column drivers (131 um), and the
+# clamp reaches every wordline driver and the phase generator.
+PHASE_LINE_UM = 210
+CLAMP_LINE_UM = 280
 
 # Supplies come first on these long lines. ngspice reads a node name past about the hundredth that equals a
 # parameter (vdd) as that parameter, which leaves the supply of every cell below it floating.
@@ -44,6 +50,10 @@ def wire(name, node, um):
     return f"c{name} {node} vss {FF_PER_UM * um:g}f"
 
 
+def load(name, node, ff):
+    return f"c{name} {node} vss {ff:.4g}f"
+
+
 def array():
     ports = list(SUPPLIES)
     for port in PORTS:
@@ -60,16 +70,14 @@ def array():
             nodes += bus(f"wdl_{port}") + bus(f"wdl_{port}_n") + bus(f"rwl_{port}")
         nodes += ["pch_a_n", "pch_b_n", "rst_a", "rst_b", "rel", f"rd_a{column}", f"rd_b{column}"]
         lines.append(wrap([f"xcol{column}"] + nodes + ["mrf_col"]))
-    lines += ["", "* ROW LINE WIRES"]
+    lines += ["", "* ROW LINE WIRES OF THE UNDRAWN ROWS"]
     for port in PORTS:
         for row in range(ROWS):
-            for line in (f"wdl_{port}{row}", f"wdl_{port}_n{row}", f"rwl_{port}{row}"):
-                lines.append(wire(line, line, ROW_LINE_UM))
-    lines += ["", "* CONTROL LINE WIRES"]
-    for port in PORTS:
-        lines.append(wire(f"pch_{port}_n", f"pch_{port}_n", PRECHARGE_LINE_UM))
-        lines.append(wire(f"rst_{port}", f"rst_{port}", RESET_LINE_UM))
-    lines.append(wire("rel", "rel", RELEASE_LINE_UM))
+            if row in DRAWN_ROWS:
+                continue
+            for kind in ("wdl", "wdl_n", "rwl"):
+                line = f"{kind}_{port}{row}" if kind != "wdl_n" else f"wdl_{port}_n{row}"
+                lines.append(load(line, line, COLUMNS * ROW_LINE_FF[(port, kind)]))
     lines += ["", ".ends", ""]
     return "\n".join(lines)
 

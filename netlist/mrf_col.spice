@@ -28,12 +28,15 @@ xpch_a_bot bl_a_bot pch_a_n vvdd vss mrf_pch
 xpch_b_bot bl_b_bot pch_b_n vvdd vss mrf_pch
 
 * WIRE LOADS
-* Estimates for the bottom half only: the top half is simulated from its extracted layout,
-* which carries its own bitline and write wordline wiring.
-cbl_a_bot bl_a_bot vss 6.4f
-cbl_b_bot bl_b_bot vss 6.4f
-cwwl_a wwl_a vss 6.4f
-cwwl_a_n wwl_a_n vss 6.4f
-cwwl_b wwl_b vss 6.4f
-cwwl_b_n wwl_b_n vss 6.4f
+* The bottom half is to be drawn as the mirror of the top half, so it carries the wiring that
+* the extraction of the drawn half gives (signoff/halfcol.toml, every coupling counted as a
+* load to ground): 11.2 fF on each bitline, 20.5 fF on wwl and 12.9 fF on wwl_n. The top half
+* is simulated from its extracted layout. The estimates of 6.4 fF each that stood here before
+* the half column was drawn were low by a factor of 1.7 to 3.2.
+cbl_a_bot bl_a_bot vss 11.2f
+cbl_b_bot bl_b_bot vss 11.2f
+cwwl_a wwl_a vss 20.5f
+cwwl_a_n wwl_a_n vss 12.9f
+cwwl_b wwl_b vss 20.5f
+cwwl_b_n wwl_b_n vss 12.9f
 .ends

@@ -16,10 +16,12 @@ xrepin_a clk_e run_a vss vss vvdd vvdd rep_a_in sky130_fd_sc_hd__nand2_1
 xrepin_b clk run_b vss vss vvdd vvdd rep_b_in sky130_fd_sc_hd__and2_2
 xrep_a rep_a_in rep_a_spare ck_a vvdd vss mrf_wdrv
 xrep_b rep_b_in rep_b_spare ck_b vvdd vss mrf_wdrv
-cwire_rep_a rep_a_spare vss 16f $ 80 um, as wd
-cwire_rep_a_n ck_a vss 16f $ 80 um, as wd_n
-cwire_rep_b rep_b_spare vss 16f $ 80 um, as wd
-cwire_rep_b_n ck_b vss 16f $ 80 um, as wd_n
+* wiring as a row's wd and wd_n across 16 drawn columns (3.08 and 2.36 fF a column for port A,
+* 3.48 and 2.55 fF for port B, from the extraction of mrf_halfcol)
+cwire_rep_a rep_a_spare vss 49.3f
+cwire_rep_a_n ck_a vss 37.8f
+cwire_rep_b rep_b_spare vss 55.7f
+cwire_rep_b_n ck_b vss 40.8f
 * per cell: the bypass data gate on wd, a write access source on wd and on wd_n
 xgate_a vss rep_a_spare vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=16 ad=0.0798 as=0.0578 pd=0.84 ps=0.21
 xaccess_a rep_a_spare vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 m=16 ad=0.1218 as=0 pd=1.42 ps=0

@@ -18,48 +18,44 @@ The wtr testbench takes vvdd from a sixteenth of ``mrf_hdr``: the cell itself, i
 buffers on the always-on supply behind 100 Ohm. The share follows the cell when its segments are
 resized. The ``hdr_share`` testbench checks it against the whole header, with vvdd held by a source
 at vdd for the on-resistance and capacitance (1 MHz) and at 0 V for the saturation current.
+Figures of ``signoff sim sweeps/mrf_sweeps.toml hdr_share --corner C`` (schematic of the header):
 
-=======  ========  ========  ==========  ==========  ========  ===========  =================
-Corner   Ron       Ron       Isat        Isat        C whole   C share      C share, plates
-         whole     share     whole       share                 (as drawn)   with m=1
-=======  ========  ========  ==========  ==========  ========  ===========  =================
-tt       2.76 Ohm  44.2 Ohm  187.4 mA    11.71 mA    7.69 pF   5.66 pF      0.480 pF
-ss       3.34 Ohm  53.4 Ohm  113.8 mA    7.11 mA     8.39 pF   6.32 pF      0.524 pF
-ff       2.44 Ohm  39.0 Ohm  272.0 mA    17.00 mA    6.37 pF   4.98 pF      0.402 pF
-=======  ========  ========  ==========  ==========  ========  ===========  =================
+=======  ========  ========  ==========  ==========  ========  ========
+Corner   Ron       Ron       Isat        Isat        C whole   C share
+         whole     share     whole       share
+=======  ========  ========  ==========  ==========  ========  ========
+tt       1.49 Ohm  23.8 Ohm  347.7 mA    21.73 mA    9.03 pF   0.565 pF
+ss       1.80 Ohm  28.8 Ohm  211.1 mA    13.19 mA    9.74 pF   0.609 pF
+ff       1.31 Ohm  21.0 Ohm  504.6 mA    31.54 mA    8.35 pF   0.522 pF
+=======  ========  ========  ==========  ==========  ========  ========
 
-The figures are from ``signoff sim sweeps/mrf_sweeps.toml hdr_share --corner C``. The last column
-comes from a scratch copy of the project in which the two MIM plates of ``mrf_hdr`` carry ``m=1``.
-The segments and the discharge scale by exactly 16. The plates do not, so the share carries
-nearly the whole header's decoupling (see the design failures below).
+Every ratio is 16. The capacitance holds the two MIM plates and the junctions of the segments on
+vvdd. The plates scale only because every device of ``mrf_hdr`` carries its own ``m`` (design
+failures below).
 
-``signoff sim signoff/mrf.toml wtr --corner C`` gives:
+``signoff sim signoff/mrf.toml wtr --corner C --samples 0`` on the extracted half column gives:
 
-======  ========================  ========  ======  ========  ============
-Corner  vvdd                      delay_ns  errors  setup_ps  vvdd_drop_mv
-======  ========================  ========  ======  ========  ============
-tt      ideal source              0.957     0       225
-tt      header share, as drawn    1.043     0       244       133
-tt      header share, plates m=1  1.060     0       245       155
-ss      ideal source              1.330     0       333
-ss      header share, as drawn    1.475     0       374       119
-ss      header share, plates m=1  1.502     0       383       137
-ff      ideal source              0.768     0       174
-ff      header share, as drawn    0.835     0       183       160
-ff      header share, plates m=1  0.845     0       148       190
-======  ========================  ========  ======  ========  ============
+======  ========  ======  ========  ============  ==========
+Corner  delay_ns  errors  setup_ps  vvdd_drop_mv  wd_sag_pct
+======  ========  ======  ========  ============  ==========
+tt      1.250     0       274       144           11.3
+ss      1.744     0       414       121           10.8
+ff      0.989     0       199       168           12.1
+======  ========  ======  ========  ============  ==========
 
-``vvdd_drop_mv`` is the largest fall of vvdd below vdd over the four cycles. The lines marked
-plates m=1 come from the scratch copy above. The ideal-source lines come from the deck before the
-header was added, whose transient step was capped at 5 ps. The deck now caps it at 10 ps. On the
-scratch copy at ss, ``delay_ns`` reads 1.4983, 1.4991, 1.5018 and 1.5108 ns with caps of 2, 5, 10
-and 25 ps, for 345, 173, 102 and 62 CPU-s. The share as drawn adds 145 ps at ss, and 172 ps once
-the plates scale, well inside the 2.0 ns limit. Every read stays correct.
+``vvdd_drop_mv`` is the largest fall of vvdd below vdd over cycles 1 to 5. The wire loads of the
+other 15 columns and of the undrawn half are those of the drawn half column's extraction (layout
+notes, "Wire estimates below the drawn figures"); with the first estimates the same command gave
+1.214, 1.693 and 0.962 ns. Before the header share, with vvdd from an ideal source,
+``signoff run signoff/halfcol.toml`` gave 1.610 ns at ss, and the share with the whole header's
+decoupling (plates without ``m``) gave 1.733 ns in ``signoff/mrf.toml``. On a copy of the deck at ss, ``delay_ns`` read 1.4983,
+1.4991, 1.5018 and 1.5108 ns with step caps of 2, 5, 10 and 25 ps, for 345, 173, 102 and 62 CPU-s
+(schematic, before the half column was drawn); the deck caps the step at 10 ps.
 
 Note that the testbench hangs the phase generator, the loads of every column's phase and precharge
 lines and a whole row's write driver on the one-column share. In the macro these are shared by 16
-columns, so the share's drop (137 mV at ss) exceeds the whole macro's in the pattern (101 mV at
-ss), and the figure errs on the slow side.
+columns, so the share's drop exceeds the whole macro's in the pattern, and the figure errs on the
+slow side.
 
 Mismatch in CI
 --------------
@@ -205,9 +201,9 @@ Header share carried the whole decoupling
    that carry an ``m`` of their own, and the two MIM plates and the slow gate drivers of
    ``mrf_hdr`` carry none. A small deck of nested capacitors behaves the same. With ``m=1`` on
    the plates, in a scratch copy, the share's capacitance is 0.480 pF and the wtr delay at ss
-   rises from 1.475 ns to 1.502 ns. The fix is an explicit ``m=1`` on the plates and gate
-   drivers of ``mrf_hdr``, which leaves the whole header unchanged. Until then the wtr figure
-   leaves out about 30 ps at ss.
+   rises from 1.475 ns to 1.502 ns. The plates and the gate drivers of ``mrf_hdr`` now carry an
+   explicit ``m=1``, which leaves the whole header unchanged, and the share's figures above scale
+   by 16.
 
 Inrush at ff 1.9 V -40 C
    The sleep testbench peaks at 11.36 mA, 1.4 ns after segment 1 is enabled, while clk is steady

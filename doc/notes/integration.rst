@@ -177,8 +177,12 @@ dynamic gmin stepping and took about 14 CPU minutes, against about 5 with the fi
 generator avoided the gmin stepping but not the 5 minutes. The sleep testbench therefore starts with
 ``uic``: every node but the cells starts at 0 V, as in sleep, the sequencer's reset turns the header
 off 0.3 ns later and vvdd collapses before the first edge. Cycle 0 writes every column, so no check
-depends on the cells' initial values. The pattern testbench, which keeps its operating point, needed
-no gmin stepping at ss or ff with these netlists.
+depends on the cells' initial values. The pattern testbench also starts with ``uic`` now: ngspice
+applies each ``.ic`` in every iteration of the operating point by scanning a whole matrix row, which
+cost 4.5 CPU minutes for its 512 storage nodes. Its cells start from their ``.ic`` and every other
+node settles during the reset and the wake-up, 17.5 ns before the first access. On the schematic at
+tt it gave the same figures as with the operating point (0 errors, 256 cells, 4.589 mW against
+4.57, a drop of 114.2 mV and a setup margin of 153.6 ps) in 20.4 CPU minutes.
 
 CPU time and memory of the whole-macro benches
 ----------------------------------------------

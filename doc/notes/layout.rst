@@ -281,6 +281,20 @@ Planted fault on the extracted half column
    --only spec`` ran and printed ``errors = 1`` (row 11's stored read). Without the patch,
    ``signoff sim signoff/mrf.toml wtr --corner ss`` gives 0.
 
+Wire estimates below the drawn figures
+   With the extracted half column in every bench, the pattern at ff gave a setup margin of
+   97.4 ps against the project's 100 ps (``signoff sim signoff/mrf.toml pattern --corner ff``).
+   In the worst phases a port B row wrote all 16 columns, and its wd_n line settled 507 ps
+   after the phase edge, 98 ps before the first wordline. The phase replica still carried the
+   estimated 16 fF of wd and wd_n wire, while the drawn cell puts 2.4 to 3.5 fF on each row line
+   in every column, and the estimates for the undrawn half of each column were low by a factor
+   of 1.7 to 3.2 (6.4 fF against 11.2 fF on a half bitline, 12.9 fF on wwl_n and 20.5 fF on
+   wwl). The rows 0 to 7 also counted their wire twice, once in the extraction and once as the
+   array's estimate. Every estimate that stands for drawn wiring now takes the figure of the
+   extraction: the replica's dummy lines, the undrawn rows 8 to 15 and half bitlines, the wtr
+   bench's other 15 columns, and the precharge, reset and release lines, which the drawn half
+   columns carry themselves.
+
 Open items
 ----------
 
