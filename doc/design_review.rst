@@ -126,8 +126,8 @@ along with small leakage decks of one latch, one cell and single devices at ff 1
      - The wake peak was 9.83 mA at tt and 9.87 mA at ff against 10 mA, with no room for mismatch,
        extraction or the fast-cold crossing.
      - medium
-     - The phase replicas and the clock buffer are gated by the run latches (finding 21). Segment 1
-       is 100 um on a slower gate, and the header bench loads vvdd with 10 pF.
+     - The phase replicas are gated by the run latches (finding 21). Segment 1 is 100 um on a
+       slower gate, and the header bench loads vvdd with 10 pF.
      - sleep bench: every wake step at most 8.5 mA at tt, ss and ff (project row
        ``wake_step_inrush``), with the header's and the periphery's share of each step in the
        integration notes; ``make crossings`` at ff 1.9 V -40 C.
@@ -209,8 +209,10 @@ The revised plan and the netlists were read, and cases were worked by hand, with
      - The wake peak at ff was mostly periphery current. The phase replicas and the clock buffer toggle
        with clk once vvdd is up, whether run is high or not.
      - medium
-     - The replicas' inputs are gated by the run latches (a NAND and an AND of the buffered clk with
-       run), so with run low they no longer toggle.
+     - The replicas' inputs are gated by the run latches (a NAND and an AND of the clock with
+       run), so with run low they no longer toggle. The clock input is one buf_1 in place of a
+       buf_2 and an inverter. With run low and vvdd up, the replicas drew 0.11 to 0.35 mA at a
+       clk edge instead of 2.2 to 4.4 mA.
      - sleep bench: header and periphery share of each wake step (integration notes), and
        ``wake_step_inrush``.
 

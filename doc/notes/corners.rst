@@ -7,8 +7,10 @@ matching matters. The crossings of the supply and temperature ranges, the skewed
 the MIM plates against the opposite transistor corner and the whole-macro pattern under mismatch
 run outside CI, through ``sweeps/mrf_sweeps.toml``. That configuration includes
 ``signoff/mrf.toml`` and adds the corners, a row for the hold margin without mismatch, and a
-second name for the pattern bench whose rows carry samples. Every figure in these notes comes from
-the schematic (transistor netlists with estimated junctions and wire loads).
+second name for the pattern bench whose rows carry samples. Since the half column was drawn,
+every bench simulates it from its extracted layout (capacitance only) and the rest of the macro
+from the schematic, with wire loads taken from that extraction; figures from before are marked as
+the schematic's.
 
 Write-to-read through the header
 --------------------------------
@@ -103,20 +105,21 @@ ff_cap_high     ff, 1.9 V, 105 C       high
 ss_cap_low      ss, 1.7 V, -40 C       low
 ==============  =====================  ======================
 
-Block testbenches (table written by ``benches/sweep_table.py``, schematic):
+Block testbenches (``make crossings-blocks``, table written by ``benches/sweep_table.py``; the half
+column from its extracted layout, the rest from the schematic):
 
 ===========  =============  =============  ===============  =========  =============  ================
 Corner       write_to_read  bitline_droop  column_function  write_dip  header_inrush  hold_snm_nominal
 ===========  =============  =============  ===============  =========  =============  ================
-ff_1v7_hot   1.0077         0              0                76.452     2.961          634.6
-ff_1v9_cold  0.75121        0              0                66.607     3.7746         735.1
-ss_1v7_hot   1.4899         0              0                100.65     5.1207         681.9
-sf_1v7_cold  1.2104         0              0                77.037     6.6543         581.9
-fs_1v7_cold  1.1866         0              0                72.445     5.4907         748.7
-sf_1v9_hot   0.95119        0              0                85.144     4.8283         669.6
-fs_1v9_hot   1.0204         0              0                96.733     3.1937         720.4
-ff_cap_high  0.83261        0              0                75.137     3.9681         677.3
-ss_cap_low   1.4798         0              0                81.16      5.9672         665.3
+ff_1v7_hot   1.1753         1.613          0                61.645     6.299          634.6
+ff_1v9_cold  0.88194        1.551          0                50.383     9.3687         735.1
+ss_1v7_hot   1.7659         2.102          0                80.355     5.9189         681.9
+sf_1v7_cold  1.412          1.918          0                59.788     6.3913         581.9
+fs_1v7_cold  1.4058         1.633          0                42.152     7.5704         748.7
+sf_1v9_hot   1.1411         1.998          0                70.744     7.6755         669.6
+fs_1v9_hot   1.2103         1.79           0                71.745     6.8551         720.4
+ff_cap_high  0.98936        1.634          0                62.366     7.9302         677.3
+ss_cap_low   1.7442         1.971          0                55.616     6.0115         665.3
 ===========  =============  =============  ===============  =========  =============  ================
 
 ================  ============  ====
@@ -130,29 +133,34 @@ header_inrush     at most 10    mA
 hold_snm_nominal  at least 200  mV
 ================  ============  ====
 
-Every block row is met at every crossing. The wtr testbench ran with the header share as drawn
-(plates not scaled). Its smallest ``setup_ps`` was 148 ps at ff_1v9_cold and its largest drop of
-vvdd 157 mV at ff_1v9_cold and sf_1v9_hot. The 36 runs took 20.6 CPU minutes.
+Every block row is met at every crossing. The smallest margins are the header's inrush into its
+bench load at ff 1.9 V -40 C (9.37 mA against 10 mA) and write-to-read at ss 1.7 V 105 C (1.766 ns
+against 2.0 ns, 1.744 ns at ss 1.7 V -40 C, where its row is judged). The 36 runs took 26.7 CPU
+minutes (``/usr/bin/time`` around the make target).
 
-Two cases are worse at a crossing than at the CI corner that stands for them:
+The first run of the crossings, on the schematic with the first-cut header and before the half
+column was drawn, also met every block row; its write dip was largest at ss 1.7 V 105 C
+(100.7 mV) and its header inrush at sf 1.7 V -40 C (6.65 mA).
 
-* ``write_dip`` is largest at ss 1.7 V 105 C (100.7 mV) and fs 1.9 V 105 C (96.7 mV), against
-  75.1 mV at ff 1.9 V 105 C, where its row is judged.
-* ``write_to_read`` is slowest at ss 1.7 V 105 C (1.490 ns), against 1.475 ns at ss 1.7 V -40 C.
+The whole-macro sleep testbench at ff 1.9 V -40 C (``make crossings-sleep``, that is
+``signoff sim sweeps/mrf_sweeps.toml sleep --corner ff_1v9_cold --samples 0``, extracted half
+column):
 
-The whole-macro sleep testbench at ff 1.9 V -40 C
-(``signoff sim sweeps/mrf_sweeps.toml sleep --corner ff_1v9_cold --samples 0``, schematic):
+=================  =============  ===============  =========  ======  =================  ==========  =============  ================
+Corner             sleep_current  sleep_retention  wake_time  inrush  sleep_current_2ua  sleep_hold  sleep_settled  wake_step_inrush
+=================  =============  ===============  =========  ======  =================  ==========  =============  ================
+sleep_ff_1v9_cold  0.074686       0                16.041     8.2875  0.074686           0           1.0127         8.2875
+=================  =============  ===============  =========  ======  =================  ==========  =============  ================
 
-=================  =============  ===============  =========  ==============  =================  ==========
-Corner             sleep_current  sleep_retention  wake_time  inrush          sleep_current_2ua  sleep_hold
-=================  =============  ===============  =========  ==============  =================  ==========
-sleep_ff_1v9_cold  1.4343         0                15.896     11.358, missed  1.4343             0
-=================  =============  ===============  =========  ==============  =================  ==========
+Every row is met. The largest wake step is the second, 8.29 mA (2.39 mA of it the header's own
+current, 5.90 mA the periphery's, each its own peak), against 7.72 mA at ff 1.9 V 105 C. The sleep
+current is shown for completeness, since its rows are specified at 105 C. The run took 8.9 CPU
+minutes.
 
-The inrush row is missed at this crossing: 11.36 mA against 10 mA, at the second wake step
-(``inrush1_ma``, 3.01 and 3.03 mA at the other two). The sleep current is shown for completeness,
-since its rows are specified at 105 C. It had not settled (``settle_pct`` 57 %, 2.25 uA in the
-earlier window). The run took 51.4 CPU minutes.
+The first run of this crossing, with the first-cut header and phase generator and the sleep bench
+that read the current with clk running, missed the inrush row with 11.36 mA at the second wake
+step, had not settled (57 %) and took 51.4 CPU minutes. The repairs are in the integration notes,
+section "Wake inrush".
 
 Pattern under mismatch
 ----------------------
@@ -211,11 +219,13 @@ Inrush at ff 1.9 V -40 C
    of the first step, so segment 1 opens on 0.8 V of headroom with cold fast devices. The
    current that the periphery draws during the ramp was not separated from the charging
    current. The header testbench gives 3.77 mA at the same crossing, so its load stands for much
-   less than what the macro's vvdd draws in the first wake step. The header is not changed in
-   these sweeps, and the crossing stays missed.
+   less than what the macro's vvdd draws in the first wake step. The fix came with the repairs
+   of the wake inrush (gated phase replicas, segment 1 of 100 um on a slower gate, the header
+   bench loaded with 10 pF), after which the same crossing peaks at 8.29 mA.
 
 Sleep testbench past its time-out
    At ff 1.9 V -40 C the sleep testbench ran past its 45-minute time-out (43.6 CPU minutes, no
    figure), against 21 minutes at ff 1.9 V 105 C. The sweeps configuration sets
    ``patience = 3``, and the run then finished in 51.4 CPU minutes. The cause of the longer run
-   was not traced.
+   was not traced. The present sleep testbench, which stops clk while the current settles and
+   skips the operating point, ran this crossing in 8.9 CPU minutes.

@@ -220,20 +220,45 @@ planned. We tried three things:
 The sleep testbench was cut from 21 to 25 CPU minutes to 7.5 to 8.4. About five minutes of that is
 the operating point (section "Whole-macro operating point"). The rest comes from the stopped clock,
 which takes 500 ns of sleep in about 115 time points, and from one read cycle after the wake instead
-of two. The times below are the user CPU time of ``signoff sim signoff/mrf.toml BENCH --corner C``
-on the final netlists, one or two whole-macro runs at once on a loaded machine (schematic).
+of two. The pattern testbench then skipped its operating point in the same way (``uic``).
+
+With the half column extracted, the time of each run was measured as the user CPU time of
+``/usr/bin/time signoff sim signoff/mrf.toml BENCH --corner C``, two or three whole-macro runs at
+once on the 8 cores of this machine. The lines marked first estimates ran before the wire loads
+were taken from the extraction (layout notes, "Wire estimates below the drawn figures").
 
 ==========================  ========  =======================================================
 Run                         CPU time  Notes
 ==========================  ========  =======================================================
-sleep, tt                   8.0 min   580 ns, 525 of them asleep, 1,367 time points at ss
-sleep, ss                   8.4 min
-sleep, ff                   7.5 min
-pattern, tt                 27 min    the 250 MHz row taken out of a scratch configuration
-pattern, ff                 24 min    estimate: the 250 MHz run of the same command was
-                                      stopped after about 6 CPU minutes
-pattern, ss                 39 min    the deck that ``signoff sim`` wrote, run by hand
+pattern, ss                 29.4 min  first estimates
+pattern, ff                 27.0 min  first estimates
+pattern, ff                 22.7 min
+sleep, ff                   9.8 min   first estimates
+sleep, ss and tt            18.8 min  first estimates, 9.4 min each
+sleep, ff and tt            16.5 min  8.3 min each
+wtr, ss, nominal and three  9.2 min   2.3 min each
+mismatch samples
+wtr, tt and ff              4.3 min
+signoff/halfcol.toml        3.0 min   the whole run: DRC, LVS, extraction, wtr at ss, faults
 ==========================  ========  =======================================================
+
+Each whole-macro run stays within the 35 CPU minutes allowed, the pattern at ss with the most.
+The CPU time of every CI run follows in section "CPU time of CI".
+
+CPU time of CI
+--------------
+
+Each run of ``.ci/run`` prints the CPU time of its two sign-off runs (``make signoff`` wraps each
+in ``/usr/bin/time``); the simulations are nearly all of it.
+
+=====================================  ===========  ============  ============================
+Run of CI                              mrf.toml     halfcol.toml  Notes
+=====================================  ===========  ============  ============================
+first whole-macro build                168 min                    57 min on 8 cores, -j 4
+half column drawn, before the repairs  204.7 min    not reached   58 min, -j 4; inrush, setup
+                                                                  margin and F1 failed
+@@CI@@
+=====================================  ===========  ============  ============================
 
 Open points
 -----------
@@ -248,9 +273,10 @@ Open points
 * The periphery takes about 10 pF of charge at wake, so vvdd carries 15 to 16 pF in all with the
   decoupling, not the 10 pF budgeted. The wake steps are sized for it, with the peaks in the table
   of section "Wake inrush".
-* The sleep testbench starts with ``uic``. Once the half column is drawn and extracted with
-  resistance, ``.ic`` no longer reaches the other pieces of a cell's nets under ``uic``. Cycle 0
-  writes every cell, so only the cells' first nanoseconds change.
-* The pattern testbench at ss took 39 CPU minutes, over the 35 allowed for one whole-macro run. It
-  still computes an operating point, which took about 5 CPU minutes at ff in the sleep testbench.
+* The sleep and pattern testbenches start with ``uic``. The half column is extracted with
+  capacitance only, so ``.ic`` reaches every net of its cells. With resistance it would reach only
+  one piece of each net. Both testbenches write every cell of every column in cycle 0, so only the
+  cells' first nanoseconds would change.
+* The wordline drivers' wells stay on vdd (first point), a choice for the inrush that was measured
+  but not rerun on the extracted half column.
 

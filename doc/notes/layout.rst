@@ -298,9 +298,8 @@ Wire estimates below the drawn figures
 Open items
 ----------
 
-* Write-to-read through ``signoff sim signoff/mrf.toml wtr --corner ss`` is 1.555 ns on the
-  extracted half column. It has not been run with mismatch, nor with vvdd taken through the
-  header.
-* Decks that set initial conditions inside the half column (wtr, droop, pattern and sleep) reach
-  its nets by their extracted names, so they no longer run with ``--schematic``.
-* The pattern and sleep benches were not run with the extracted half column.
+* The droop, pattern and sleep decks set initial conditions inside the half column by the
+  extracted names of its nets, so they no longer run with ``--schematic``. The wtr deck sets none
+  there.
+* The bottom half of each column is still simulated from the schematic cells, with the wire
+  loads of the drawn half. It is to be drawn as the mirror image of mrf_halfcol.

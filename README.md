@@ -51,52 +51,38 @@ samples sleep low.
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated junctions and wire
-loads), from one run of CI (`.ci/run`, which calls `signoff run signoff/mrf.toml -j 4`) at the corner
-named: tt 1.8 V 27 C, ss 1.7 V -40 C and ff 1.9 V 105 C. Rows that are not met stand in
+The figures below come from one run of CI on a clean clone (`.ci/run`, which calls `make test`:
+`signoff run signoff/mrf.toml` with `-j` set from cores and memory, then `signoff run signoff/halfcol.toml`) at the corner named:
+tt 1.8 V 27 C, ss 1.7 V -40 C and ff 1.9 V 105 C. Every bench simulates the half column mrf_halfcol
+from its drawn layout, extracted with capacitance only; the other half of each column, the drivers,
+the phase generator, the header and the sequencer's cells come from their SPICE netlists, with
+wire loads taken from the extraction of the drawn half column. Rows that are not met stand in
 `signoff/pending`.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Pattern read back wrong, 200 MHz (bits) | 0 | 0 | 0 | 0 | met |
-| Cells set, read 1, cleared, read 0 | 256 | 256 | 256 | 256 | met |
-| Active power, pattern at 200 MHz (mW) | at most 6 at tt | 4.57 | 3.90 | 6.21 | met |
-| Write data to latched rd, same phase (ns) | at most 2.0 at ss | | 1.32 | | met on the schematic, the extracted half column is not drawn yet |
-| Column reads and clear, wtr bench (bits) | 0 at ss | | 0 | | met |
-| Bitline droop, 16 rwl high, no bit set (mV) | at most 150 at ff | | | 0 | met |
-| Bitline dip, 1 written into a row not read (mV) | at most 150 at ff | | | 75.1 | met |
-| Hold SNM, worst of 100 mismatch samples, 1.7 V 105 C (mV) | at least 200 | 624 | | | met |
-| Setup margin inside the macro (ps) | at least 100 at ss and ff | 153 | 252 | 105 | met |
-| vvdd drop during the pattern (mV) | at most 85 at ss | 114 | 102 | 127 | **open** |
-| Power-down current, data retained (uA) | at most 4 at ff | 1.87 | 1.59 | 7.06 | **open** |
-| Bits lost over power-down and wake-up | 0 at ff | 0 | 0 | 0 | met |
-| rd held until rel falls after sleep (bits) | 0 | 0 | 0 | 0 | met |
-| Wake-up to the first correct read (ns) | at most 25 | 16.2 | 16.5 | 16.0 | met |
-| Supply inrush peak at wake-up (mA) | at most 10 | 9.83 | 7.79 | 9.87 | met |
-| Header inrush into its bench load (mA) | at most 10 | 5.23 | 6.77 | 3.28 | met |
-| Model write-to-read against transistors | 15 % at tt | | | | **open**, no model yet |
-| Sequencer bench, reset test, flow | | | | | **open**, not built yet |
-
-The power-down current is still falling at the end of the sleep bench's window, so the steady value
-is lower than the figure (integration notes, section "Sleep current not settled"). The pattern at
-250 MHz at ss, a stretch row, is printed by the same run: 0 bits wrong, met. The 2 uA stretch row of
-the power-down current is missed (7.06 uA at ff). CI took 57 minutes on an 8-core machine.
+@@RESULTS@@
 
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice (with XSPICE and the Icarus co-simulation library), Icarus Verilog, Yosys and the sky130A PDK
-under `$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that
-ends in `SIGNOFF OPEN` has every failure on the list in `signoff/pending`.
+ngspice (with XSPICE and the Icarus co-simulation library), Icarus Verilog, Yosys, Magic, Netgen,
+KLayout's Python module (for the layout picture) and the sky130A PDK under `$PDK_ROOT`. Only a
+`signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN`
+has every failure on the list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make sim` | the whole-macro pattern bench at tt, through `signoff sim` |
-| `make test` | what CI runs: builds the RTL and generated netlists, runs the tests of the measurement code, `signoff run signoff/mrf.toml`, and prints `signoff/pending` |
+| `make test` | what CI runs: builds the RTL, the generated netlists and the half column's GDS, runs the tests of the measurement code, `signoff run signoff/mrf.toml` and `signoff run signoff/halfcol.toml`, each timed, and prints `signoff/pending` |
 | `make rtl` | compiles `rtl/mrf_seq.sv` for co-simulation |
-| `make netlists` | regenerates `netlist/mrf_array.spice`, `netlist/mrf_top.spice` and the pattern stimulus |
+| `make netlists` | regenerates `netlist/mrf_array.spice`, `netlist/mrf_top.spice` and the pattern and sleep stimulus |
+| `make layout` | draws `build/layout/mrf_halfcol.gds` with Magic from `layout/mrf_halfcol.tcl` |
+| `make plot` | redraws `doc/mrf_halfcol_layout.png` from the GDS with KLayout |
+| `make crossings` | the block benches at nine crossings of process, supply, temperature and MIM corner, and the whole-macro sleep bench at ff 1.9 V -40 C (`sweeps/mrf_sweeps.toml`) |
+| `make mismatch` | the whole-macro pattern under two fixed-seed mismatch samples at ss and at ff; `JOBS` sets the runs at once |
 
-CI is `.ci/run`, which installs what it uses and calls `make test`.
+CI is `.ci/run`, which installs what it uses and calls `make test`. `make signoff` runs as many
+simulations at once as there are cores and 6.3 GB of memory each, since a whole-macro run holds
+5.6 GiB.
 
 ## Layout of the repository
 
@@ -106,6 +92,8 @@ CI is `.ci/run`, which installs what it uses and calls `make test`.
 | netlist/ | mrf_halfcol, mrf_col, mrf_phase, mrf_ctrl, and the generated mrf_array and mrf_top |
 | benches/ | ngspice decks, their Python measurements and the pattern generator |
 | rtl/ | the sequencer |
-| signoff/ | the configuration, the locked limits copy and the pending list |
-| tests/ | tests of the measurement code, planted faults |
-| doc/ | design review, design notes, datasheet |
+| layout/ | the Magic script that draws mrf_halfcol and the script of its picture |
+| signoff/ | the configurations of the macro and the half column, the locked limits copies and the pending list |
+| sweeps/ | the configuration of the crossings and of the pattern under mismatch |
+| tests/ | tests of the measurement code, their cases, planted faults |
+| doc/ | design review, design notes and the picture of the half column |
