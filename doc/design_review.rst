@@ -136,8 +136,8 @@ along with small leakage decks of one latch, one cell and single devices at ff 1
        against the project's 85 mV.
      - medium
      - Segments 2 and 3 are 1,350 um each on fingers that share their diffusions, so vvdd sees the
-       junctions of the first cut's 675 um. They open on a charged vvdd and leak about 0.03 nA per um
-       at ff, so the width costs neither inrush nor sleep current.
+       junctions of the first cut's 675 um. They open on a charged vvdd, so their width adds little
+       inrush, and the header with its drivers draws 10.3 nA of the settled sleep current at ff.
      - pattern bench at ss (``vvdd_drop``).
    * - 15
      - The wtr bench took vvdd from an ideal source, so its write-to-read left out the header's drop of

@@ -62,23 +62,23 @@ slow side.
 Mismatch in CI
 --------------
 
-Four project rows of ``signoff/mrf.toml`` run three fixed-seed samples each, beside the nominal run
-(``signoff sim signoff/mrf.toml wtr droop``, seeds 1 to 3).
+Four project rows of ``signoff/mrf.toml`` run three fixed-seed samples each, beside the nominal run.
+Figures of the CI run on a clean clone (``.ci/run``, extracted half column):
 
 ==========================  ======  ========  ==============================  ==================
 Row                         Corner  Nominal   Samples 1, 2, 3                 Worst sample
 ==========================  ======  ========  ==============================  ==================
-write_to_read_mismatch      ss      1.475 ns  1.485, 1.430, 1.493 ns          1.493 ns (3)
+write_to_read_mismatch      ss      1.744 ns  1.669, 1.762, 1.732 ns          1.762 ns (2)
 column_function_mismatch    ss      0         0, 0, 0                         0
-bitline_droop_mismatch      ff      0 mV      0, 0, 0 mV                      0 mV
-write_dip_mismatch          ff      75.1 mV   76.8, 76.8, 68.0 mV             76.8 mV (1)
+bitline_droop_mismatch      ff      1.63 mV   1.66, 1.63, 1.64 mV             1.66 mV (1)
+write_dip_mismatch          ff      62.4 mV   60.2, 58.7, 60.7 mV             60.7 mV (3)
 ==========================  ======  ========  ==============================  ==================
 
-The samples also gave ``setup_ps`` of 369, 355 and 380 ps in the wtr testbench. A wtr run takes
-about 90 CPU-s at ss and a droop run about 28 CPU-s at ff, so the six samples add about 6 CPU
-minutes to CI. The 10 ps step cap of the wtr deck saves 1.4 of them, for a net of about 4.6 CPU
-minutes. We chose three samples because CI's simulations were already near their 180 CPU-minute
-cap.
+The samples also gave ``setup_ps`` of 390, 428 and 392 ps in the wtr testbench (414 ps nominal).
+A wtr run takes about 2.3 CPU minutes at ss and a droop run about half a minute at ff, so the six
+samples cost about 8 CPU minutes of CI. We chose three samples because CI's simulations were
+already near their 180 CPU-minute cap. On the schematic, before the half column was drawn, the
+same rows gave 1.493 ns and 76.8 mV at their worst samples.
 
 Crossings
 ---------
@@ -170,34 +170,40 @@ at ss and at ff, one ``signoff sim sweeps/mrf_sweeps.toml pattern_mismatch --cor
 corner. The bench is the pattern deck and its post under a second name, so that only the rows that
 carry samples run it: every sample must read back the pattern without error, check all 256 cells
 and keep a setup margin of 100 ps. ``JOBS`` sets the whole-macro runs at once (each holds about
-5.5 GiB) and ``MISMATCH_CORNERS`` narrows the corners. signoff takes either no samples or at least
+5.6 GiB) and ``MISMATCH_CORNERS`` narrows the corners. signoff takes either no samples or at least
 two, so the smallest run is two samples at one corner.
 
-``make mismatch MISMATCH_CORNERS=ss JOBS=1`` has been run once, at ss. Seed 1 gave the figures
-below (its post output, schematic). The run of seed 2 was killed by the kernel's out-of-memory
-killer after about 45 CPU minutes, while other whole-macro runs shared the machine, so signoff
-judged every row as not measured and the target's table reads:
+``make mismatch JOBS=2`` ran both corners, two samples at a time, on the extracted half column.
+Its table (written by ``benches/sweep_table.py``, each row's worst sample):
 
 ======  =================  ======================  =====================
 Corner  function_mismatch  cells_checked_mismatch  setup_margin_mismatch
 ======  =================  ======================  =====================
-ss      no value           no value                no value
+ss      0 at sample 1      256 at sample 1         314.31 at sample 1
+ff      0 at sample 1      256 at sample 1         114.13 at sample 1
 ======  =================  ======================  =====================
 
-=======  ==========  =============  ==========  ============  ===============
-Corner   Seed        errors         cells       vvdd_drop_mv  setup_margin_ps
-                                    checked
-=======  ==========  =============  ==========  ============  ===============
-ss       nominal     0              256         102           252
-ss       1           0              256         100.5         231.6
-ss       2           killed
-=======  ==========  =============  ==========  ============  ===============
+The post output of each sample:
 
-The nominal line is from CI's run of ``signoff/mrf.toml``. Seed 1 also gave 3.89 mW. The make
-run took 101 CPU minutes in all, so seed 1 took about 55 on a loaded machine, against 41 for the
-nominal pattern at ss. The full set (two seeds at ss and two at ff) is four whole-macro runs of
-45 to 55 CPU minutes each, about 3.5 CPU hours: ``make mismatch JOBS=1`` takes that long on one
-core and 5.5 GiB.
+=======  ==========  ======  =======  ========  ============  ===============
+Corner   Sample      errors  cells    power_mw  vvdd_drop_mv  setup_margin_ps
+                             checked
+=======  ==========  ======  =======  ========  ============  ===============
+ss       1           0       256      4.965     63.96         314.3
+ss       2           0       256      4.965     64.01         318.3
+ff       nominal     0       256      7.549     83.93         119.8
+ff       1           0       256      7.560     83.92         114.1
+ff       2           0       256      7.551     83.66         120.2
+=======  ==========  ======  =======  ========  ============  ===============
+
+The nominal line at ff is ``signoff sim signoff/mrf.toml pattern --corner ff``. Every sample reads
+the pattern back without error and keeps its setup margin; the smallest, 114.1 ps at ff, is the
+nominal's 119.8 ps less 5.7 ps of mismatch. The four runs took 103.2 CPU minutes, 25.8 a run, and
+53 minutes of wall time.
+
+An earlier attempt at ss, with the first-cut header and before the half column was drawn, gave
+0 errors, 256 cells, a drop of 100.5 mV and 231.6 ps for seed 1; its seed 2 was killed by the
+kernel's out-of-memory killer while other whole-macro runs shared the machine.
 
 Design failures
 ---------------

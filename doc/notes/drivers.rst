@@ -66,7 +66,9 @@ falling edge). At ss it was measured on the netlist whose precharge still came f
 Results
 -------
 
-All figures are from the schematic, with ``signoff sim signoff/mrf.toml wtr --corner C``.
+All figures are from the schematic, with ``signoff sim signoff/mrf.toml wtr --corner C``, before
+the half column was drawn and before vvdd came through the header share. The present figures, on
+the extracted half column, are in the corner notes, section "Write-to-read through the header".
 
 ======  ========  ======  ========  ==========
 Corner  delay_ns  errors  setup_ps  wd_sag_pct
@@ -77,8 +79,9 @@ ff      0.759     0       174       8.5
 ======  ========  ======  ========  ==========
 
 ``delay_ns`` is from wd at the pin to rd, both at 50 %, in a whole-row write of a 1 that is read
-in the same phase. ``errors`` counts the four reads (the same-phase one, a stored 1 with wd at 0,
-a clear while reading, a stored 0) whose rd is wrong at the end of the phase. ``setup_ps`` is the
+in the same phase. ``errors`` counted the four reads (the same-phase one, a stored 1 with wd at 0,
+a clear while reading, a stored 0) whose rd is wrong at the end of the phase; the deck now also
+reads a stored 1 of a row on the other half bitline, five reads in all. ``setup_ps`` is the
 smallest time from the latest of wd, wd_n, wwl_n and the two enables reaching 10 % of their rail
 to the first wordline at 50 %, over the four cycles. ``wd_sag_pct`` is the largest sag of wd
 (writing 1) or wd_n (writing 0) while the row is written.

@@ -187,8 +187,12 @@ tt it gave the same figures as with the operating point (0 errors, 256 cells, 4.
 CPU time and memory of the whole-macro benches
 ----------------------------------------------
 
-Each whole-macro run has about 7,200 kit transistors and holds 5.4 GiB, so ``make signoff`` sets
-``-j`` from memory, four runs on this machine of 23.5 GiB. The times below are wall times of
+Each whole-macro run has about 7,200 kit transistors and held 5.4 GiB with the first cut's
+netlists, so ``make signoff`` set ``-j`` from memory, four runs on this machine of 23.5 GiB. With
+the extracted half column a run holds 5.6 GiB (5,840,000 kB resident). A sign-off run with
+signoff's own default for ``-j``, beside two small wtr runs of ours, had five whole-macro runs
+killed by the kernel's out-of-memory killer. ``make signoff`` now counts 6.3 GB a run and no more runs than cores, three
+on this machine. The times below are wall times of
 single-thread ngspice runs that had a core each, three at a time, in
 ``signoff run signoff/mrf.toml -j 3`` (schematic).
 
@@ -236,8 +240,7 @@ pattern, ff                 22.7 min
 sleep, ff                   9.8 min   first estimates
 sleep, ss and tt            18.8 min  first estimates, 9.4 min each
 sleep, ff and tt            16.5 min  8.3 min each
-wtr, ss, nominal and three  9.2 min   2.3 min each
-mismatch samples
+wtr, ss, four runs          9.2 min   nominal and three mismatch samples, 2.3 min each
 wtr, tt and ff              4.3 min
 signoff/halfcol.toml        3.0 min   the whole run: DRC, LVS, extraction, wtr at ss, faults
 ==========================  ========  =======================================================
@@ -257,7 +260,8 @@ Run of CI                              mrf.toml     halfcol.toml  Notes
 first whole-macro build                168 min                    57 min on 8 cores, -j 4
 half column drawn, before the repairs  204.7 min    not reached   58 min, -j 4; inrush, setup
                                                                   margin and F1 failed
-@@CI@@
+half column drawn, repairs made        140.7 min    2.5 min       65 min on 8 cores, -j 3; the
+                                                                  verdicts OPEN and PASS
 =====================================  ===========  ============  ============================
 
 Open points

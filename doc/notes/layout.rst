@@ -122,7 +122,10 @@ argument, so they are exact mirror images.
 Results
 -------
 
-All figures are from the extracted layout unless the source says otherwise. The extracted
+All figures are from the extracted layout unless the source says otherwise. The last three lines
+come from the run of CI after the header share (a sixteenth of its decoupling) entered the wtr
+bench and the wire loads of the rest of the macro were taken from this extraction; the lines
+above them come from the drawing stage, with vvdd from an ideal source. The extracted
 figures in ``signoff/mrf.toml`` simulate the kit's standard cells from the kit's netlist, while
 ``signoff/halfcol.toml`` (kind analog) simulates them from their extracted layout, which explains
 the 55 ps between the two write-to-read figures. The first drawing is the half column as it was
@@ -146,6 +149,9 @@ droop.droop_mv         same, before the half column was drawn              ff   
 droop.dip_write_mv     ``signoff sim signoff/mrf.toml droop --corner ff``  ff      extracted half column  62.0 mV
 droop.dip_write_mv     same, first drawing                                 ff      extracted half column  47.3 mV
 droop.dip_write_mv     same, before the half column was drawn              ff      schematic              75.1 mV
+spec.write_to_read     CI's ``signoff run signoff/halfcol.toml``           ss      extracted half column  1.861 ns
+wtr.delay_ns           CI's ``signoff run signoff/mrf.toml``               ss      extracted half column  1.744 ns
+droop.dip_write_mv     same                                                ff      extracted half column  62.4 mV
 =====================  ==================================================  ======  =====================  ============
 
 DRC is the kit's KLayout deck and Magic's full rules. LVS matches 184 devices (200 before the

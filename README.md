@@ -55,11 +55,70 @@ The figures below come from one run of CI on a clean clone (`.ci/run`, which cal
 `signoff run signoff/mrf.toml` with `-j` set from cores and memory, then `signoff run signoff/halfcol.toml`) at the corner named:
 tt 1.8 V 27 C, ss 1.7 V -40 C and ff 1.9 V 105 C. Every bench simulates the half column mrf_halfcol
 from its drawn layout, extracted with capacitance only; the other half of each column, the drivers,
-the phase generator, the header and the sequencer's cells come from their SPICE netlists, with
-wire loads taken from the extraction of the drawn half column. Rows that are not met stand in
+the phase generator, the header and the sequencer's output buffers come from their SPICE netlists,
+with wire loads taken from the extraction of the drawn half column, and the sequencer runs in Icarus
+Verilog through ngspice's co-simulation. Rows that are not met stand in
 `signoff/pending`.
 
-@@RESULTS@@
+Figures of the macro, from `signoff run signoff/mrf.toml` in that CI run:
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Pattern read back wrong, 200 MHz (bits) | 0 | 0 | 0 | 0 | met |
+| Cells set, read 1, cleared, read 0 | at least 256 | 256 | 256 | 256 | met |
+| Active power, pattern at 200 MHz (mW) | at most 6 at tt | 5.78 | 4.96 | 7.55 | met |
+| Write data to latched rd, same phase (ns) | at most 2.0 at ss | | 1.744 | | met |
+| Column reads and clear, wtr bench (bits) | 0 at ss | | 0 | | met |
+| Bitline droop, 16 rwl high, no bit set (mV) | at most 150 at ff | | | 1.63 | met |
+| Bitline dip, 1 written into a row not read (mV) | at most 150 at ff | | | 62.4 | met |
+| Hold SNM, worst of 100 mismatch samples, 1.7 V 105 C (mV) | at least 200 | 624.3 | | | met |
+| Setup margin inside the macro (ps) | at least 100 at ss and ff | 189.7 | 310.9 | 119.8 | met |
+| vvdd drop during the pattern (mV) | at most 85 at ss | 75.9 | 64.7 | 83.9 | met |
+| Power-down current, data retained (uA) | at most 4 at ff, stretch 2 | 0.080 | 0.076 | 0.349 | met, stretch met |
+| Power-down current settled, last cycle against the one before (%) | at most 5 | 1.1 | 0.99 | 0.25 | met |
+| Bits lost over power-down and wake-up | 0 at ff | 0 | 0 | 0 | met |
+| rd held until rel falls after sleep (bits) | 0 | 0 | 0 | 0 | met |
+| Wake-up to the first correct read (ns) | at most 25 | 16.4 | 16.8 | 16.1 | met |
+| Supply inrush peak at wake-up, largest wake step (mA) | at most 10, each step at most 8.5 | 7.34 | 5.75 | 7.72 | met |
+| Header inrush into its 10 pF bench load (mA) | at most 10 | 7.69 | 6.21 | 7.12 | met |
+| Pattern at 250 MHz read back wrong, stretch (bits) | 0 at ss | | 0 | | met |
+| Write-to-read, worst of 3 mismatch samples (ns) | at most 2.0 at ss | | 1.762 | | met |
+| Column reads and clear, 3 mismatch samples (bits) | 0 at ss | | 0 | | met |
+| Bitline droop, worst of 3 mismatch samples (mV) | at most 150 at ff | | | 1.66 | met |
+| Bitline dip, worst of 3 mismatch samples (mV) | at most 150 at ff | | | 60.7 | met |
+| Model write-to-read against transistors | 15 % at tt | | | | **open**, no model yet |
+| Sequencer bench, reset test, flow | | | | | **open**, not built yet |
+
+Only the limit's corner is judged where one is named; the other corners are printed by the same
+benches. The planted fault F1 (read selects exchanged in the cell) fails the column reads at ss,
+and with F1 and F3 (the keeper gate of the drawn half column on the wrong net) lvs of the half
+column fails, as they should.
+
+The drawn half column, from `signoff run signoff/halfcol.toml` in the same CI run:
+
+| Figure | Value |
+|---|---|
+| Area | 449.5 um², 8.5 x 52.9 um, 56.2 um² a bit |
+| Wiring capacitance, extracted | 221.3 fF |
+| DRC (KLayout deck and Magic's full rules) | no violation |
+| LVS | 184 devices and 64 ports match |
+| Write data to latched rd at ss, the kit's cells also from their extraction (ns) | 1.861, limit 2.0 |
+
+Outside CI, on the same netlists and the extracted half column:
+
+- `make mismatch`: the whole-macro pattern under two fixed-seed mismatch samples at ss and at ff
+  reads back without error and checks all 256 cells in every sample; the smallest setup margin is
+  114.1 ps (ff, sample 1, against 119.8 ps nominal).
+- `make crossings`: every block row is met at ff 1.7 V 105 C, ff 1.9 V -40 C, ss 1.7 V 105 C, sf
+  and fs at 1.7 V -40 C and 1.9 V 105 C, and the MIM corners against the opposite transistor
+  corners. The closest are the header's inrush, 9.37 mA at ff 1.9 V -40 C, and write-to-read,
+  1.766 ns at ss 1.7 V 105 C. The whole-macro sleep bench at ff 1.9 V -40 C meets every row, with
+  a largest wake step of 8.29 mA.
+
+The corner notes (`doc/notes/corners.rst`) hold the tables, and the design notes the figures
+before the half column was drawn. The CI run took 65 minutes on 8 cores with three simulations at
+once; its simulations took 140.7 CPU minutes for `signoff/mrf.toml` (the pattern at ss, the
+longest run, about 29) and 2.5 for `signoff/halfcol.toml`, within the 180 CPU minutes allowed.
 
 ## Using it
 
