@@ -14,8 +14,8 @@ FF_PER_UM = 0.2
 # precharge, reset and release lines are drawn in every column's half column, so only rows 8 to
 # 15, whose half column is still to be drawn as its mirror, get these figures.
 DRAWN_ROWS = range(8)
-ROW_LINE_FF = {("a", "wdl"): 3.08, ("a", "wdl_n"): 2.36, ("a", "rwl"): 3.11,
-               ("b", "wdl"): 3.48, ("b", "wdl_n"): 2.55, ("b", "rwl"): 3.11}
+ROW_LINE_FF = {"a": {"wdl_a{row}": 3.08, "wdl_a_n{row}": 2.36, "rwl_a{row}": 3.11},
+               "b": {"wdl_b{row}": 3.48, "wdl_b_n{row}": 2.55, "rwl_b{row}": 3.11}}
 
 # Estimated wire lengths, um, of the lines outside the array, for the drawn pitch of 8.2 x 4.65 um:
 # the phase lines pass the 16 row drivers (74 um) and the 16 column drivers (131 um), and the
@@ -75,9 +75,9 @@ def array():
         for row in range(ROWS):
             if row in DRAWN_ROWS:
                 continue
-            for kind in ("wdl", "wdl_n", "rwl"):
-                line = f"{kind}_{port}{row}" if kind != "wdl_n" else f"wdl_{port}_n{row}"
-                lines.append(load(line, line, COLUMNS * ROW_LINE_FF[(port, kind)]))
+            for template, ff in ROW_LINE_FF[port].items():
+                line = template.format(row=row)
+                lines.append(load(line, line, COLUMNS * ff))
     lines += ["", ".ends", ""]
     return "\n".join(lines)
 
