@@ -19,6 +19,8 @@ SETUP_LINES = ("wdl_{p}{i}", "wdl_{p}_n{i}", "wwl_{p}_n{i}", "wen_{p}{i}", "reb_
 WORDLINES = ("rwl_{p}{i}", "wwl_{p}{i}")
 # The header's decoupling plates, whose current is the header's own share of each wake step
 PLATE_PROBES = tuple(f"@c.xdut.xhdr.xc{plate}.c1[i]" for plate in range(2))
+STEP_PROBES = ("v(sleep)", "v(ready)", "v(xdut.run)", "v(xdut.rel)", "v(xdut.dis)",
+               "v(xdut.en_n0)", "v(xdut.en_n1)", "v(xdut.en_n3)")
 
 
 def dut():
@@ -97,7 +99,7 @@ def main(folder):
     sleep = model.sleep_pattern()
     last = sleep[-1].cycle + 1
     write(folder / "sleep_stim.spice", sleep, last, setup=False, extra=sleep_source() + [""] + clock_source(last),
-          probes=PLATE_PROBES)
+          probes=PLATE_PROBES + STEP_PROBES)
 
 
 if __name__ == "__main__":

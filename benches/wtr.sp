@@ -221,10 +221,15 @@ xrowcell15 wwl_other wwl_other_n wd_a3 wd_a_n3 rwl_a3 vvdd vss vvdd vss vvdd vss
 * header drop
 .save v(vvdd)
 
+* waveform for the datasheet
+.save v(clk_pin) v(ph_a) v(xcol.xh.bl_a_top) v(xcol.bl_a_bot)
+
 * CONTROL
 .control
 * A 10 ps step cap moves delay_ns by 4 ps against a 2 ps cap and takes half the time of 5 ps.
 tran 5p $&tstop 0 10p
+set filetype=binary
+write wtr.raw
 * write to read, cycle 1
 meas tran t_write_read trig v(wd_pin) val=$&vhalf rise=1 td=$&tcycle1 targ v(rd_a) val=$&vhalf rise=1 td=$&tcycle1
 
