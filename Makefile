@@ -10,7 +10,7 @@ JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ {n = int($$2 / 6300000); if (
 
 GENERATED := netlist/mrf_array.spice netlist/mrf_top.spice benches/pattern_stim.spice benches/sleep_stim.spice
 
-.PHONY: all rtl netlists layout plot test pytest signoff sim pending clean crossings crossings-blocks crossings-sleep mismatch
+.PHONY: all rtl netlists layout plot curves test pytest signoff sim pending clean crossings crossings-blocks crossings-sleep mismatch
 
 # SWEEPS OUTSIDE CI
 SWEEPS := sweeps/mrf_sweeps.toml
@@ -42,6 +42,26 @@ build/layout/mrf_halfcol.gds: layout/mrf_halfcol.tcl
 # The picture is committed; it is redrawn only on request.
 plot: build/layout/mrf_halfcol.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/mrf_halfcol.gds doc/mrf_halfcol_layout.png
+
+# DATASHEET CURVES
+# The pictures are committed and redrawn only on request. The supply plot also marks the
+# write-to-read of every crossing, so it needs the tables of make crossings.
+CURVES := build/curves
+CURVE_CONFIGS := --corners-from signoff/mrf.limits.toml --corners-from $(SWEEPS)
+curves: all
+	for corner in ss tt ff; do \
+	  $(SIGNOFF) sim $(CONFIG) wtr --corner $$corner --samples 0 --at vdd=1.7,1.8,1.9 -j 2 \
+	    --out $(CURVES)/wtr_$$corner || exit 1; \
+	done
+	$(SIGNOFF) sim $(CONFIG) sleep --corner tt --out $(CURVES)/sleep_tt
+	$(SIGNOFF) sim sweeps/schematic.toml wtr --samples 0 --out $(CURVES)/wtr_schematic
+	$(PYTHON) doc/plots.py write-read $(CURVES)/wtr_ss/spec/wtr/ss_vdd_1.7/wtr.raw doc/wtr_ss.png \
+	  --title "ss, 1.7 V, -40 C, extracted half column"
+	$(PYTHON) doc/plots.py wake $(CURVES)/sleep_tt/spec/sleep/tt/sleep.raw doc/wake_tt.png \
+	  --title "Wake-up at tt, 1.8 V, 27 C, whole macro, extracted half column"
+	$(PYTHON) doc/plots.py supply doc/wtr_supply.png $(CURVE_CONFIGS) \
+	  $(foreach corner,ss tt ff,--table $(CURVES)/wtr_$(corner)/spec/values.csv) \
+	  $(foreach corner,$(CROSSINGS),--crossings build/sweeps/crossings/$(corner)/spec/values.csv)
 
 netlist/mrf_array.spice netlist/mrf_top.spice: netlist/generate.py
 	$(PYTHON) netlist/generate.py
