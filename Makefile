@@ -104,5 +104,16 @@ mismatch: all
 	  > build/sweeps/mismatch.rst || status=1; \
 	cat build/sweeps/mismatch.rst; exit $$status
 
+# SEQUENCER FLOW
+# The stock OpenROAD flow on mrf_seq through its bench. flow-cells reruns it and rewrites
+# the committed cell list of the routed netlist, which the sleep figure reads.
+.PHONY: flow flow-cells
+
+flow:
+	$(call TIMED,the flow bench) $(SIGNOFF) sim $(CONFIG) flow
+
+flow-cells:
+	flow/run.sh --update
+
 clean:
 	rm -rf build

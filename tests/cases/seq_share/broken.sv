@@ -1,3 +1,0 @@
-// Deliberately broken source for the synthesis failure test.
-module mrf_seq (input logic clk;
-endmodule
