@@ -1,21 +1,18 @@
 #!/usr/bin/env python3
 # Liberty estimate of the sequencer's share of the sleep current. d_cosim draws
 # no current, so the sleep figure adds this to what the transistors draw.
+# The cells are those of the routed netlist, as the flow script lists them.
 
 import argparse
-import json
 import math
 import os
 import re
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIB_SUBDIR = Path("sky130A/libs.ref/sky130_fd_sc_hd/lib")
 LIB_PREFIX = "sky130_fd_sc_hd__"
-DONT_USE = ["*__lpflow_*", "*__probe_*"]
 CLOCK_HZ = 200e6
 CLOCK_SLEW_NS = 0.1
 
@@ -240,49 +237,50 @@ class Liberty:
         raise EstimateError(f"cell {name} has no pin {pin}")
 
 
-# SYNTHESIS
+# CELL LIST
 
-def synthesise(rtl, top, liberty, workdir):
-    output = Path(workdir) / "seq_share.json"
-    dont_use = " ".join(f"-dont_use {pattern}" for pattern in DONT_USE)
-    script = (f"read_slang {rtl}; synth -top {top}; "
-              f"dfflibmap {dont_use} -liberty {liberty}; abc {dont_use} -liberty {liberty}; "
-              f"opt_clean; write_json {output}")
-    result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
-    if result.returncode != 0 or not output.is_file():
-        raise EstimateError(f"synthesis of {rtl} failed: {result.stderr.strip()[-400:]}")
-    return read_netlist(output, top)
+CELL_NAME = re.compile(rf"^{LIB_PREFIX}\w+$")
 
 
-def read_netlist(path, top):
-    try:
-        design = json.loads(Path(path).read_text())
-        module = design["modules"][top]
-        clock_bits = set(module["ports"]["clk"]["bits"])
-        cells = [(cell["type"], cell["connections"], cell.get("port_directions", {}))
-                 for cell in module["cells"].values()]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise EstimateError(f"unreadable netlist {path}: {error}") from None
-    if not cells:
-        raise EstimateError(f"netlist {path} has no cells")
-    return cells, clock_bits
+def read_cells(path):
+    """Cell counts and the clk-driven gate, from the list that flow/run.sh writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise EstimateError(f"no cell list {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# "):
+        raise EstimateError(f"cell list {path} has no title line")
+    counts, clock = {}, None
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "clock" and CELL_NAME.match(fields[2]):
+            if clock:
+                raise EstimateError(f"{path}:{number}: a second clock line")
+            clock = (fields[1], fields[2], fields[3])
+        elif len(fields) == 2 and CELL_NAME.match(fields[0]) and fields[1].isdigit() and int(fields[1]) > 0:
+            if fields[0] in counts:
+                raise EstimateError(f"{path}:{number}: {fields[0]} listed twice")
+            counts[fields[0]] = int(fields[1])
+        else:
+            raise EstimateError(f"{path}:{number}: unreadable line {line!r}")
+    if not counts:
+        raise EstimateError(f"cell list {path} has no cells")
+    if not clock:
+        raise EstimateError(f"cell list {path} names no gate on clk")
+    if clock[1] not in counts:
+        raise EstimateError(f"cell list {path} does not count its clock gate {clock[1]}")
+    return counts, clock
 
 
 # ESTIMATE
 
-def estimate(cells, clock_bits, liberty, vdd, frequency=CLOCK_HZ):
-    """Leakage of every cell, and the internal energy of every input pin on clk, which
+def estimate(counts, clock, liberty, vdd, frequency=CLOCK_HZ):
+    """Leakage of every cell, and the internal energy of the one gate input on clk, which
     alone toggles while the clock is held. The pin's own capacitance is charged by
     the clock driver, outside the macro's vdd, and is left out."""
-    leakage_w = 0.0
-    clock_j = 0.0
-    for kind, connections, directions in cells:
-        if not kind.startswith(LIB_PREFIX):
-            raise EstimateError(f"cell {kind} is not a kit cell")
-        leakage_w += liberty.leakage(kind)
-        for pin, bits in connections.items():
-            if directions.get(pin, "input") == "input" and set(bits) & clock_bits:
-                clock_j += liberty.pin_energy(kind, pin)
+    leakage_w = sum(count * liberty.leakage(kind) for kind, count in counts.items())
+    _, kind, pin = clock
+    clock_j = liberty.pin_energy(kind, pin)
     leak_ua = leakage_w / liberty.vdd * 1e6
     # switched charge scales with the supply, from the Liberty's voltage to the corner's
     clock_ua = clock_j * frequency / liberty.vdd * (vdd / liberty.vdd) * 1e6
@@ -296,9 +294,8 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP") or None)
     parser.add_argument("--lib-dir", default=None, help="Liberty folder, default from PDK_ROOT")
     parser.add_argument("--liberty", default=None, help="a Liberty file, instead of the nearest corner")
-    parser.add_argument("--netlist", default=None, help="a Yosys JSON netlist, instead of synthesis")
-    parser.add_argument("--rtl", default=str(ROOT / "rtl" / "mrf_seq.sv"))
-    parser.add_argument("--top", default="mrf_seq")
+    parser.add_argument("--cells", default=str(ROOT / "flow" / "mrf_seq_cells.txt"),
+                        help="cell list of the routed sequencer")
     parser.add_argument("--frequency", type=float, default=CLOCK_HZ)
     args = parser.parse_args(argv)
 
@@ -316,15 +313,8 @@ def main(argv=None):
         liberty = Liberty(library_path)
         vdd = float(args.vdd) if args.vdd is not None else liberty.vdd
 
-        if args.netlist:
-            cells, clock_bits = read_netlist(args.netlist, args.top)
-        else:
-            if not Path(args.rtl).is_file():
-                raise EstimateError(f"no RTL file {args.rtl}")
-            with tempfile.TemporaryDirectory(prefix="seq_share") as workdir:
-                cells, clock_bits = synthesise(args.rtl, args.top, library_path, workdir)
-
-        figures = estimate(cells, clock_bits, liberty, vdd, args.frequency)
+        counts, clock = read_cells(args.cells)
+        figures = estimate(counts, clock, liberty, vdd, args.frequency)
     except EstimateError as error:
         print(f"seq_share: {error}", file=sys.stderr)
         return 1
@@ -332,8 +322,8 @@ def main(argv=None):
     if not all(math.isfinite(value) and value >= 0 for value in figures.values()):
         print(f"seq_share: implausible figures {figures}", file=sys.stderr)
         return 1
-    print(f"* Liberty estimate from {library_path.name}, {len(cells)} cells, clock held, "
-          f"{args.frequency / 1e6:.0f} MHz at {vdd:.2f} V")
+    print(f"* Liberty estimate from {library_path.name}, {sum(counts.values())} cells of the routed "
+          f"netlist, clock held at {clock[0]}/{clock[2]}, {args.frequency / 1e6:.0f} MHz at {vdd:.2f} V")
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
     return 0

@@ -1,4 +1,3 @@
-import json
 import os
 import shutil
 import subprocess
@@ -31,44 +30,43 @@ def figures(output):
 
 # KNOWN ANSWER
 
-def test_small_library_known_answer():
+def test_small_cell_list_known_answer():
     liberty = seq_share.Liberty(CASES / "small.lib")
-    cells, clock_bits = seq_share.read_netlist(CASES / "clocked.json", "mrf_seq")
-    result = seq_share.estimate(cells, clock_bits, liberty, vdd=2.0)
-    # 4 + 2 x 10 nW at 2.0 V
-    assert result["seq_leak_ua"] == pytest.approx(0.012, rel=1e-6)
+    counts, clock = seq_share.read_cells(CASES / "cells.txt")
+    result = seq_share.estimate(counts, clock, liberty, vdd=2.0)
+    # 4 + 3 x 10 nW at 2.0 V
+    assert result["seq_leak_ua"] == pytest.approx(0.017, rel=1e-6)
     # pin A only: rise 0.3 pJ at 0.1 ns on its ramp, fall 0.5 pJ, 200 MHz, 2.0 V
     assert result["seq_clock_ua"] == pytest.approx(80.0, rel=1e-6)
-    assert result["seq_ua"] == pytest.approx(80.012, rel=1e-6)
+    assert result["seq_ua"] == pytest.approx(80.017, rel=1e-6)
 
 
 def test_clock_current_follows_corner_supply():
     liberty = seq_share.Liberty(CASES / "small.lib")
-    cells, clock_bits = seq_share.read_netlist(CASES / "clocked.json", "mrf_seq")
-    result = seq_share.estimate(cells, clock_bits, liberty, vdd=1.0)
+    counts, clock = seq_share.read_cells(CASES / "cells.txt")
+    result = seq_share.estimate(counts, clock, liberty, vdd=1.0)
     assert result["seq_clock_ua"] == pytest.approx(40.0, rel=1e-6)
-    assert result["seq_leak_ua"] == pytest.approx(0.012, rel=1e-6)
+    assert result["seq_leak_ua"] == pytest.approx(0.017, rel=1e-6)
 
 
 def test_script_prints_figures_with_label():
-    result = run_script("--liberty", str(CASES / "small.lib"), "--netlist", str(CASES / "clocked.json"),
+    result = run_script("--liberty", str(CASES / "small.lib"), "--cells", str(CASES / "cells.txt"),
                         "--vdd", "2.0")
     assert result.returncode == 0, result.stderr
     assert "Liberty estimate" in result.stdout
+    assert "4 cells of the routed netlist" in result.stdout
     values = figures(result.stdout)
-    assert values["seq_leak_ua"] == pytest.approx(0.012, abs=1e-4)
+    assert values["seq_leak_ua"] == pytest.approx(0.017, abs=1e-4)
     assert values["seq_clock_ua"] == pytest.approx(80.0, abs=1e-4)
-    assert values["seq_ua"] == pytest.approx(80.012, abs=1e-4)
+    assert values["seq_ua"] == pytest.approx(80.017, abs=1e-4)
 
 
 # WORST WHEN STATE, BOTH ORDERS
 
-def netlist_with_clock_on(pin, tmp_path):
-    design = json.loads((CASES / "clocked.json").read_text())
-    connections = design["modules"]["mrf_seq"]["cells"]["gate"]["connections"]
-    connections["A"], connections["B"] = ([3], [2]) if pin == "B" else ([2], [3])
-    path = tmp_path / "netlist.json"
-    path.write_text(json.dumps(design))
+def cells_with_clock_on(pin, tmp_path):
+    text = (CASES / "cells.txt").read_text().replace("or2_0 A", f"or2_0 {pin}")
+    path = tmp_path / "cells.txt"
+    path.write_text(text)
     return path
 
 
@@ -88,8 +86,8 @@ def swapped_when_library(tmp_path):
 def test_worst_when_state_in_both_orders(swap, tmp_path):
     library = swapped_when_library(tmp_path) if swap else CASES / "small.lib"
     liberty = seq_share.Liberty(library)
-    cells, clock_bits = seq_share.read_netlist(netlist_with_clock_on("B", tmp_path), "mrf_seq")
-    result = seq_share.estimate(cells, clock_bits, liberty, vdd=2.0)
+    counts, clock = seq_share.read_cells(cells_with_clock_on("B", tmp_path))
+    result = seq_share.estimate(counts, clock, liberty, vdd=2.0)
     # worst of 0.1 pJ and 0.6 pJ
     assert result["seq_clock_ua"] == pytest.approx(60.0, rel=1e-6)
 
@@ -132,7 +130,7 @@ def test_process_must_match(tmp_path):
 
 def test_corner_from_environment(tmp_path):
     folder = make_libraries(tmp_path, ["sky130_fd_sc_hd__ss_n40C_1v60.lib", "sky130_fd_sc_hd__ss_100C_1v60.lib"])
-    result = run_script("--lib-dir", str(folder), "--netlist", str(CASES / "clocked.json"),
+    result = run_script("--lib-dir", str(folder), "--cells", str(CASES / "cells.txt"),
                         env={"SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.7", "SIGNOFF_TEMP": "-40"})
     assert result.returncode == 0, result.stderr
     assert "sky130_fd_sc_hd__ss_n40C_1v60.lib" in result.stdout
@@ -143,13 +141,13 @@ def test_corner_from_environment(tmp_path):
 # FAILURES
 
 def test_missing_library_fails(tmp_path):
-    result = run_script("--liberty", str(tmp_path / "absent.lib"), "--netlist", str(CASES / "clocked.json"))
+    result = run_script("--liberty", str(tmp_path / "absent.lib"), "--cells", str(CASES / "cells.txt"))
     assert result.returncode != 0
     assert "seq_ua" not in result.stdout
 
 
 def test_garbled_library_fails():
-    result = run_script("--liberty", str(CASES / "garbled.lib"), "--netlist", str(CASES / "clocked.json"))
+    result = run_script("--liberty", str(CASES / "garbled.lib"), "--cells", str(CASES / "cells.txt"))
     assert result.returncode != 0
     assert "seq_ua" not in result.stdout
 
@@ -157,30 +155,54 @@ def test_garbled_library_fails():
 def test_bad_number_fails(tmp_path):
     path = tmp_path / "bad.lib"
     path.write_text((CASES / "small.lib").read_text().replace("0.5000000000, 0.5000000000", "0.5, half"))
-    result = run_script("--liberty", str(path), "--netlist", str(CASES / "clocked.json"))
+    result = run_script("--liberty", str(path), "--cells", str(CASES / "cells.txt"))
     assert result.returncode != 0
 
 
 def test_missing_cell_fails(tmp_path):
-    design = json.loads((CASES / "clocked.json").read_text())
-    design["modules"]["mrf_seq"]["cells"]["flop1"]["type"] = "sky130_fd_sc_hd__dfstp_1"
-    path = tmp_path / "netlist.json"
-    path.write_text(json.dumps(design))
-    result = run_script("--liberty", str(CASES / "small.lib"), "--netlist", str(path))
+    path = tmp_path / "cells.txt"
+    path.write_text((CASES / "cells.txt").read_text() + "sky130_fd_sc_hd__dfstp_1 1\n")
+    result = run_script("--liberty", str(CASES / "small.lib"), "--cells", str(path))
     assert result.returncode != 0
     assert "dfstp_1" in result.stderr
 
 
 def test_missing_corner_fails():
-    result = run_script("--lib-dir", str(CASES), "--netlist", str(CASES / "clocked.json"),
+    result = run_script("--lib-dir", str(CASES), "--cells", str(CASES / "cells.txt"),
                         env={"SIGNOFF_PROCESS": "", "SIGNOFF_VDD": "", "SIGNOFF_TEMP": ""})
     assert result.returncode != 0
 
 
-def test_failed_synthesis_fails():
-    result = run_script("--liberty", str(CASES / "small.lib"), "--rtl", str(CASES / "broken.sv"))
+def test_missing_cell_list_fails(tmp_path):
+    result = run_script("--liberty", str(CASES / "small.lib"), "--cells", str(tmp_path / "absent.txt"))
     assert result.returncode != 0
-    assert "synthesis" in result.stderr
+    assert "seq_ua" not in result.stdout
+
+
+def test_garbled_cell_list_fails():
+    result = run_script("--liberty", str(CASES / "small.lib"), "--cells", str(CASES / "garbled_cells.txt"))
+    assert result.returncode != 0
+    assert "seq_ua" not in result.stdout
+    assert "garbled_cells.txt:3" in result.stderr
+
+
+@pytest.mark.parametrize("change", [
+    ("clock gate sky130_fd_sc_hd__or2_0 A\n", ""),
+    ("sky130_fd_sc_hd__or2_0 1\n", ""),
+    ("sky130_fd_sc_hd__or2_0 1\n", "sky130_fd_sc_hd__or2_0 1\nsky130_fd_sc_hd__or2_0 1\n"),
+    ("sky130_fd_sc_hd__or2_0 1\n", "sky130_fd_sc_hd__or2_0 1\nclock gate2 sky130_fd_sc_hd__or2_0 B\n"),
+    ("sky130_fd_sc_hd__dfrtp_1 3", "sky130_fd_sc_hd__dfrtp_1 0"),
+    ("sky130_fd_sc_hd__dfrtp_1 3", "sky130_fd_sc_hd__dfrtp_1 3.5"),
+    ("# Cells", "Cells"),
+], ids=["no clock line", "clock gate not counted", "cell twice", "second clock line", "zero count",
+        "fractional count", "no title line"])
+def test_bad_cell_list_fails(change, tmp_path):
+    text = (CASES / "cells.txt").read_text()
+    assert change[0] in text
+    path = tmp_path / "cells.txt"
+    path.write_text(text.replace(change[0], change[1]))
+    with pytest.raises(seq_share.EstimateError):
+        seq_share.read_cells(path)
 
 
 # THE SEQUENCER ITSELF
@@ -191,6 +213,8 @@ def test_sequencer_on_the_kit_at_ff():
     assert "sky130_fd_sc_hd__ff_100C_1v95.lib" in result.stdout
     values = figures(result.stdout)
     assert values["seq_ua"] == pytest.approx(values["seq_leak_ua"] + values["seq_clock_ua"], abs=2e-4)
-    # ten flip-flops at about 18 nA and a held OR2 on the clock, within the 0.5 uA share
+    assert "cells of the routed netlist" in result.stdout
+    # ten flip-flops at about 18 nA, their logic and hold delays, and a held OR2 on the
+    # clock, within the 0.5 uA share
     assert 0.15 < values["seq_leak_ua"] < 0.45
     assert 0.0 < values["seq_clock_ua"] < 0.1
