@@ -22,7 +22,7 @@ Results
 All figures are from the schematic. Header figures come from
 ``signoff sim signoff/mrf.toml hdr --corner C``, with the periphery stood for by 10 pF
 on vvdd, the sequencer share from ``benches/seq_share.py`` with SIGNOFF_PROCESS,
-SIGNOFF_VDD and SIGNOFF_TEMP set to the corner.
+SIGNOFF_VDD and SIGNOFF_TEMP set to the corner, on the cells of the routed netlist.
 
 ================  ======  ======  ======  ==============================
 Figure            tt      ss      ff      Note
@@ -38,7 +38,7 @@ vvdd_ready_v      1.80    1.70    1.90    15 ns after the wake edge
 wake_g1_ns        7.59    7.47    8.21    gate of segment 1 at 10 % of vdd
 wake_g2_ns        13.84   13.57   14.41   gate of segment 2 at 10 % of vdd
 idd_off_ua        0.0013  0.0011  0.012   budget 0.05 at ff
-seq_ua            0.0063  0.0049  0.27    budget 0.5 at ff, Liberty
+seq_ua            0.0063  0.0055  0.30    budget 0.5 at ff, Liberty
 ================  ======  ======  ======  ==============================
 
 The whole-macro figures of the wake are in the integration notes, section "Wake inrush".
@@ -101,7 +101,6 @@ Open points
 
 * The d_cosim output delay is a fixed 300 ps (the kit flip-flop's clock to
   output time at tt) at every corner.
-* A clock buffer between the clk pin and the OR2 would toggle while asleep.
-  The flow must keep the OR2 at the clock root.
-* rst_n must be released away from a rising edge of clk, since its removal
-  time is not checked here.
+* rst_n must be released between 0.1 and 2.0 ns after a rising edge of clk,
+  the window in which the flow times its recovery and removal (sequencer flow
+  notes, section "Constraints").
