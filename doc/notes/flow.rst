@@ -94,7 +94,7 @@ gate_hold_ns           0.065     the same, against the rising edge
 The setup and hold figures of each corner include the gating, recovery and removal checks and the
 output ports. run reaches its pin with 0.24 ns to spare at the slow corner. The bench took 2.8 CPU
 minutes in ``make flow`` (154 s user and 13 s system, 129 s wall, ``/usr/bin/time`` around
-``signoff sim``), of which the stock flow took 2.6. An earlier run through ``signoff sim`` (2.5 CPU
+``signoff sim``), of which the stock flow took 2.7. An earlier run through ``signoff sim`` (2.5 CPU
 minutes) and two runs of ``flow/run.sh`` alone gave the same figures and the same cell list.
 
 The routed sequencer has 46 cells: ten flip-flops, the OR2 at the clock root, three dlygate4sd3 added
