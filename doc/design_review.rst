@@ -204,7 +204,9 @@ The revised plan and the netlists were read, and cases were worked by hand, with
      - The clock tree is built on the gated clock only, the flow script fails when the clk pin drives
        anything but the OR gate, and the sleep figure takes the sequencer's cells from the routed
        netlist.
-     - flow bench and the sleep bench's sequencer share, not built yet (signoff/pending).
+     - flow bench: the routed clk net must have exactly one load, an or2 input (project row
+       ``flow_clk_loads``; a clkbuf_1 added on clk in a scratch copy gave 2 and failed). The sleep
+       bench's sequencer share reads the routed cell list, which the flow bench keeps current.
    * - 21
      - The wake peak at ff was mostly periphery current. The phase replicas and the clock buffer toggle
        with clk once vvdd is up, whether run is high or not.
@@ -255,4 +257,7 @@ Review of the sequencing
        an OR gate gives a short low pulse if sleep may change late in the cycle.
      - medium
      - The gate is an OR that holds the clock high in sleep, and sleep changes only while clk is high.
-     - the sequencer RTL and the pin table. The flow's clock-gating check is not built yet.
+     - flow bench: clock-gating setup and hold at the OR gate at both corners (project rows
+       ``flow_gate_setup`` and ``flow_gate_hold``), with sleep constrained to change 0.1 to 2.0 ns
+       after the rising edge. A scratch constraint with sleep 0.5 ns before the rising edge failed
+       the gating hold by 0.54 ns.
