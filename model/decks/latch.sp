@@ -1,0 +1,39 @@
+* Set-dominant latch and its output gate into 10 fF: set by a falling half bitline, reset, released
+
+.include @HEADER@
+.include @NETLIST@
+
+* PARAMETERS
+* Edges as the read stack and phase benches measured them.
+.param tbl_slew_ns=@BL_SLEW_NS@
+.param trst_slew_ns=@RST_SLEW_NS@
+.param tset_ns=2.0           $ bl_top crosses half the supply, and again at 6 ns
+.param trestore_ns=4.0       $ bl_top back high
+.param treset_ns=5.0         $ reset pulse of 0.5 ns
+.param trelease_ns=8.0       $ rel falls
+.param cload_rd=10f
+.param tedge_ns=0.08
+
+* SOURCES
+vsupply vpwr 0 {vdd}
+vcore vvdd 0 {vdd}
+vbl bl_top 0 pwl(0 {vdd} {(tset_ns - tbl_slew_ns/2)*1e-9} {vdd} {(tset_ns + tbl_slew_ns/2)*1e-9} 0
++ {(trestore_ns - tbl_slew_ns/2)*1e-9} 0 {(trestore_ns + tbl_slew_ns/2)*1e-9} {vdd}
++ {(tset_ns + 4 - tbl_slew_ns/2)*1e-9} {vdd} {(tset_ns + 4 + tbl_slew_ns/2)*1e-9} 0)
+vrst rst 0 pwl(0 {vdd} {(1.0 - trst_slew_ns/2)*1e-9} {vdd} {(1.0 + trst_slew_ns/2)*1e-9} 0
++ {(treset_ns - trst_slew_ns/2)*1e-9} 0 {(treset_ns + trst_slew_ns/2)*1e-9} {vdd}
++ {(treset_ns + 0.5 - trst_slew_ns/2)*1e-9} {vdd} {(treset_ns + 0.5 + trst_slew_ns/2)*1e-9} 0)
+vrel rel 0 pwl(0 {vdd} {(trelease_ns - tedge_ns/2)*1e-9} {vdd} {(trelease_ns + tedge_ns/2)*1e-9} 0)
+vground vss 0 0
+
+* DEVICE UNDER TEST
+xlatch bl_top vvdd rst rel rd vvdd vpwr vss mrf_latch
+crd rd vss {cload_rd}
+.ic v(xlatch.x)=0 v(xlatch.hold)={vdd}
+
+.control
+set num_threads=1
+tran 5p 10n 0 10p
+write @RAW@ v(bl_top) v(rst) v(rel) v(rd) i(vcore) i(vsupply)
+.endc
+.end

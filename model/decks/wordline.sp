@@ -1,0 +1,40 @@
+* Wordline drivers from the phase line, into a row's rwl and a column's wwl
+
+.include @HEADER@
+.include @NETLIST@
+
+* PARAMETERS
+.param tph_ns=1.0            $ ph crosses half the supply here, falls 2 ns later
+.param tslew_ns=@PH_SLEW_NS@ $ ph's edge, 0 to 100 %, from the phase bench
+.param cwire_rwl=46.7f       $ the other 15 columns at 3.11 fF, from the extracted half column
+.param cwwl_column=41f       $ a column's wwl, two halves at 20.5 fF
+.csparam vhalf={vdd/2}
+
+* SOURCES
+vsupply vpwr 0 {vdd}
+vrow vrow 0 {vdd}
+vcolumn vcolumn 0 {vdd}
+vph ph 0 pwl(0 0 {(tph_ns - tslew_ns/2)*1e-9} 0 {(tph_ns + tslew_ns/2)*1e-9} {vdd}
++ {(tph_ns + 2 - tslew_ns/2)*1e-9} {vdd} {(tph_ns + 2 + tslew_ns/2)*1e-9} 0)
+ven en 0 {vdd}
+vground vss 0 0
+
+* READ WORDLINE
+* the read feet of 16 cells, which hold 0 so that no stack conducts
+xrwl en ph vss rwl vrow vpwr vss mrf_wldrv
+crwl rwl vss {cwire_rwl}
+xrowcell vss vrow vss vrow rwl vrow vss vrow vss vrow vss vrow vpwr vss mrf_cell m=16
+
+* WRITE WORDLINE
+* the write access devices and bypass selects of a column's 16 cells, written with the 0 they hold
+xwwl en ph vss wwl vcolumn vpwr vss mrf_wldrv
+cwwl wwl vss {cwwl_column}
+xcolcell wwl vss vss vcolumn vss vcolumn vss vcolumn vss vcolumn vss vcolumn vpwr vss mrf_cell m=16
+.ic v(xrowcell.q)=0 v(xrowcell.qb)={vdd} v(xcolcell.q)=0 v(xcolcell.qb)={vdd}
+
+.control
+set num_threads=1
+tran 5p 5n 0 10p
+write @RAW@ v(ph) v(rwl) v(wwl) i(vrow) i(vcolumn)
+.endc
+.end
