@@ -158,6 +158,7 @@ def latch(vectors, vdd):
     covers(vectors, 10.0)
     return {
         "latch_ns": delay_ns(vectors, "bl_top", "rd", vdd, False, True, 1.5),
+        "latch_schematic_ns": delay_ns(vectors, "bl_top", "rd_schematic", vdd, False, True, 1.5),
         "latch_reset_ns": delay_ns(vectors, "rst", "rd", vdd, True, False, 4.5),
         "release_ns": delay_ns(vectors, "rel", "rd", vdd, False, False, 7.5),
         "latch_pj": energy_pj(vectors, "i(vcore)", vdd, 1.5, 7.5) + energy_pj(vectors, "i(vsupply)", vdd, 1.5, 7.5),

@@ -27,13 +27,26 @@ vrel rel 0 pwl(0 {vdd} {(trelease_ns - tedge_ns/2)*1e-9} {vdd} {(trelease_ns + t
 vground vss 0 0
 
 * DEVICE UNDER TEST
-xlatch bl_top vvdd rst rel rd vvdd vpwr vss mrf_latch
+* The latch of port A inside the drawn half column, set from bl_a_bot, its port. The schematic has
+* no wiring on the latch's inner nodes, which the extraction puts at 2.4 fF on x alone, enough to
+* move the read by tens of ps, so the model takes the drawn latch. The top half's rows stay idle.
+vidle_n idle_n 0 {vdd}
+vpch pch_n 0 pwl(0 0 0.5n 0 0.58n {vdd})
+xhalf vss vss vss vss vss vss vss vss vss vss vss vss idle_n idle_n idle_n idle_n idle_n idle_n idle_n
++ idle_n vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss idle_n idle_n idle_n idle_n
++ idle_n idle_n idle_n idle_n vss vss vss vss vss vss vss vss bl_top vvdd pch_n vss rst vss rel rd
++ rd_b vvdd vpwr vss mrf_halfcol
 crd rd vss {cload_rd}
+crd_b rd_b vss {cload_rd}
+
+* the schematic latch beside it, for comparison
+xlatch bl_top vvdd rst rel rd_schematic vvdd vpwr vss mrf_latch
+crd_schematic rd_schematic vss {cload_rd}
 .ic v(xlatch.x)=0 v(xlatch.hold)={vdd}
 
 .control
 set num_threads=1
 tran 5p 10n 0 10p
-write @RAW@ v(bl_top) v(rst) v(rel) v(rd) i(vcore) i(vsupply)
+write @RAW@ v(bl_top) v(rst) v(rel) v(rd) v(rd_schematic) i(vcore) i(vsupply)
 .endc
 .end
