@@ -148,9 +148,13 @@ def main():
         "PCH_NS": f"{STACK_PHASE_NS + precharge_lead:.4f}",
         "PCH_SLEW_NS": f"{figures['phase']['precharge_slew_ns']:.4f}",
     }, folder), vdd, STACK_CLOSE_NS)
+    # the latch sees the bypass bitline's own fall at 2 ns and again at 6 ns
+    fall = stages.bitline_fall(stages.load(folder / "stack" / "stack.raw"), "bl_bypass", vdd, 2.0, 0.8, 1.9)
     figures["latch"] = stages.latch(block("latch", {
         **common,
-        "BL_SLEW_NS": f"{figures['stack']['bitline_slew_ns']:.4f}",
+        "BL_FALL": "\n".join(f"+ {t:.5e} {v:.5f}" for t, v in fall),
+        "BL_LOW": f"{fall[-1][1]:.5f}",
+        "BL_FALL_AGAIN": "\n".join(f"+ {t + 4e-9:.5e} {v:.5f}" for t, v in fall),
         "RST_SLEW_NS": f"{figures['phase']['reset_slew_ns']:.4f}",
     }, folder), vdd)
     figures["header"] = stages.header(block("header", common, folder), vdd)

@@ -4,18 +4,18 @@
 // ONE PORT
 // A port owns the phase in which clk_phase is high (clk for port A, its complement for port B).
 module mrf_model_port #(
-    parameter real t_phase_ns        = 0.55,  // clock edge to phase rising
-    parameter real t_phase_end_ns    = 0.25,  // clock edge to phase falling
-    parameter real t_reset_ns        = 0.20,  // clock edge to latch reset
-    parameter real t_data_ns         = 0.20,  // pin to wd, wd_n and wwl_n
-    parameter real t_enable_ns       = 0.10,  // pin to a wordline driver's enable
-    parameter real t_wordline_ns     = 0.20,  // phase to rwl and wwl
-    parameter real t_bypass_ns       = 0.25,  // last of wd, wwl and rwl to the latch trip of the half bitline
-    parameter real t_stored_ns       = 0.25,  // rwl to the latch trip of the half bitline, stored bit
-    parameter real t_precharge_ns    = 0.20,  // precharge on to a restored half bitline
-    parameter real t_latch_ns        = 0.20,  // half bitline at the trip to rd rising
-    parameter real t_latch_reset_ns  = 0.20,  // latch reset to rd falling
-    parameter real t_release_ns      = 0.10   // rel to rd
+    parameter real t_phase_ns        = 0.64,  // clock edge to phase rising
+    parameter real t_phase_end_ns    = 0.47,  // clock edge to phase falling
+    parameter real t_reset_ns        = 0.53,  // clock edge to latch reset
+    parameter real t_data_ns         = 0.33,  // pin to wd, wd_n and wwl_n
+    parameter real t_enable_ns       = 0.23,  // pin to a wordline driver's enable
+    parameter real t_wordline_ns     = 0.18,  // phase to rwl and wwl
+    parameter real t_bypass_ns       = 0.23,  // last of wd, wwl and rwl to the half bitline at half the supply
+    parameter real t_stored_ns       = 0.23,  // rwl to the half bitline at half the supply, stored bit
+    parameter real t_precharge_ns    = 0.34,  // precharge on to a restored half bitline
+    parameter real t_latch_ns        = 0.29,  // half bitline at half the supply to rd rising
+    parameter real t_latch_reset_ns  = 0.37,  // latch reset to rd falling
+    parameter real t_release_ns      = 0.21   // rel to rd
 ) (
     input  logic         clk_phase,
     input  logic         run,
@@ -129,36 +129,36 @@ endmodule
 
 module mrf_model #(
     // read and write path
-    parameter real t_phase_a_ns      = 0.55,  // clk rising to ph_a rising
-    parameter real t_phase_b_ns      = 0.55,  // clk falling to ph_b rising
-    parameter real t_phase_end_ns    = 0.25,  // clock edge to the phase falling
-    parameter real t_reset_ns        = 0.20,  // clock edge to latch reset
-    parameter real t_data_ns         = 0.20,  // pin to wd, wd_n and wwl_n
-    parameter real t_enable_ns       = 0.10,  // pin to a wordline driver's enable
-    parameter real t_wordline_ns     = 0.20,  // phase to rwl and wwl
-    parameter real t_bypass_ns       = 0.25,  // last of wd, wwl and rwl to the latch trip, bypass
-    parameter real t_stored_ns       = 0.25,  // rwl to the latch trip, stored bit
-    parameter real t_precharge_ns    = 0.20,  // precharge on to a restored half bitline
-    parameter real t_latch_ns        = 0.20,  // half bitline at the trip to rd rising
-    parameter real t_latch_reset_ns  = 0.20,  // latch reset to rd falling
-    parameter real t_release_ns      = 0.10,  // rel to rd
+    parameter real t_phase_a_ns      = 0.64,  // clk rising to ph_a rising
+    parameter real t_phase_b_ns      = 0.56,  // clk falling to ph_b rising
+    parameter real t_phase_end_ns    = 0.47,  // clock edge to the phase falling
+    parameter real t_reset_ns        = 0.53,  // clock edge to latch reset
+    parameter real t_data_ns         = 0.33,  // pin to wd, wd_n and wwl_n
+    parameter real t_enable_ns       = 0.23,  // pin to a wordline driver's enable
+    parameter real t_wordline_ns     = 0.18,  // phase to rwl and wwl
+    parameter real t_bypass_ns       = 0.23,  // last of wd, wwl and rwl to the half bitline at half the supply
+    parameter real t_stored_ns       = 0.23,  // rwl to the half bitline at half the supply, stored bit
+    parameter real t_precharge_ns    = 0.34,  // precharge on to a restored half bitline
+    parameter real t_latch_ns        = 0.29,  // half bitline at half the supply to rd rising
+    parameter real t_latch_reset_ns  = 0.37,  // latch reset to rd falling
+    parameter real t_release_ns      = 0.21,  // rel to rd
     // header
     parameter real vdd_v             = 1.8,
-    parameter real t_segment_ns      = 0.10,  // en_n falling to segment 0 conducting
-    parameter real t_segment_slow_ns = 1.00,  // en_n falling to segments 1 to 3 conducting
-    parameter real t_vvdd_rise_ns    = 3.0,   // segment 0 on to vvdd within 2 % of vdd_v
-    parameter real t_vvdd_fall_ns    = 5.0,   // dis high to vvdd within 2 % of 0 V
+    parameter real t_segment_ns      = 0.02,  // en_n falling to segment 0 conducting
+    parameter real t_segment_slow_ns = 0.76,  // en_n falling to segments 1 to 3 conducting
+    parameter real t_vvdd_rise_ns    = 9.1,   // segment 0 on to vvdd within 2 % of vdd_v
+    parameter real t_vvdd_fall_ns    = 10.7,  // dis high to vvdd within 2 % of 0 V
     parameter real t_step_ns         = 0.05,  // time step of vvdd
-    parameter real t_inrush_ns       = 1.0,   // width of each wake step's current peak
-    parameter real i_inrush_wake0_ma = 3.0,   // peak of each wake step
-    parameter real i_inrush_wake1_ma = 1.0,
-    parameter real i_inrush_wake2_ma = 1.0,
+    parameter real t_inrush_ns       = 4.7,   // width of each wake step's current peak
+    parameter real i_inrush_wake0_ma = 2.3,   // peak of each wake step
+    parameter real i_inrush_wake1_ma = 7.7,
+    parameter real i_inrush_wake2_ma = 2.3,
     // energy and current
     parameter real e_idle_pj         = 3.0,   // a phase with no enable
-    parameter real e_read_pj         = 8.0,   // a phase with reads only
-    parameter real e_write_pj        = 15.0,  // a phase with a write
+    parameter real e_read_pj         = 6.7,   // a phase with reads only
+    parameter real e_write_pj        = 16.8,  // a phase with a write
     parameter real t_supply_ns       = 1.0,   // spread of a phase's charge
-    parameter real i_sleep_ua        = 2.0    // settled sleep current
+    parameter real i_sleep_ua        = 0.004  // settled sleep current
 ) (
     input  logic        clk, rst_n, sleep,
     input  logic [15:0] we_a, we_b,

@@ -1,7 +1,10 @@
 """Stage delays, edges, currents and energies of the block benches, from their raw files."""
 
+import math
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
@@ -25,8 +28,8 @@ class StageError(Exception):
 def load(path):
     try:
         vectors = wave.read_raw(path)
-    except wave.WaveformError as error:
-        raise StageError(str(error)) from None
+    except (wave.WaveformError, ValueError) as error:
+        raise StageError(f"{path}: {error}") from None
     if "time" not in vectors:
         raise StageError(f"{path}: no time vector, not a transient")
     return vectors
@@ -91,7 +94,7 @@ def energy_pj(vectors, source, vdd, start_ns, stop_ns):
 # Each takes the vectors of its deck in model/decks and returns its figures.
 
 def phase(vectors, vdd):
-    covers(vectors, 13.0)
+    covers(vectors, 14.5)
     return {
         "phase_a_ns": delay_ns(vectors, "clk_pin", "ph_a", vdd, True, True, 7.0),
         "phase_b_ns": delay_ns(vectors, "clk_pin", "ph_b", vdd, False, True, 9.5),
@@ -152,6 +155,21 @@ def stack(vectors, vdd, close_ns):
                              edge(vectors, "bl_stored", vdd, True, close_ns, 0.9)) - restore) / NS,
         "bitline_pj": energy_pj(vectors, "i(vcore)", vdd, close_ns, close_ns + 1.5) / 2,
     }
+
+
+def bitline_fall(vectors, name, vdd, half_at_ns, lead_ns, tail_ns, points=120):
+    """The fall of a half bitline as PWL pairs in seconds, moved so that it crosses half the
+    supply at half_at_ns, from 98 % of the supply but at most lead_ns before that, to 2 % but
+    at most tail_ns after it."""
+    time = vectors["time"]
+    line = signal(vectors, name)
+    half = edge(vectors, name, vdd, False, 0.0, 0.5)
+    start = max(edge(vectors, name, vdd, False, 0.0, 0.98), half - lead_ns * NS)
+    found = wave.crossings(time, line, 0.02 * vdd, False, start=half)
+    end = min(found[0] if found else math.inf, half + tail_ns * NS, time[-1])
+    grid = np.linspace(start, end, points)
+    level = np.interp(grid, time, line)
+    return [(float(t - half + half_at_ns * NS), float(v)) for t, v in zip(grid, level)]
 
 
 def latch(vectors, vdd):

@@ -4,22 +4,24 @@
 .include @NETLIST@
 
 * PARAMETERS
-* Edges as the read stack and phase benches measured them.
-.param tbl_slew_ns=@BL_SLEW_NS@
+* The half bitline falls as the read stack bench's bypass bitline fell, and the reset has the
+* edge of the phase bench's reset line.
 .param trst_slew_ns=@RST_SLEW_NS@
-.param tset_ns=2.0           $ bl_top crosses half the supply, and again at 6 ns
+.param tset_ns=2.0           $ bl_top crosses half the supply
 .param trestore_ns=4.0       $ bl_top back high
 .param treset_ns=5.0         $ reset pulse of 0.5 ns
-.param trelease_ns=8.0       $ rel falls
+.param trelease_ns=8.0       $ rel falls, after a second fall of bl_top at 6 ns
 .param cload_rd=10f
 .param tedge_ns=0.08
 
 * SOURCES
 vsupply vpwr 0 {vdd}
 vcore vvdd 0 {vdd}
-vbl bl_top 0 pwl(0 {vdd} {(tset_ns - tbl_slew_ns/2)*1e-9} {vdd} {(tset_ns + tbl_slew_ns/2)*1e-9} 0
-+ {(trestore_ns - tbl_slew_ns/2)*1e-9} 0 {(trestore_ns + tbl_slew_ns/2)*1e-9} {vdd}
-+ {(tset_ns + 4 - tbl_slew_ns/2)*1e-9} {vdd} {(tset_ns + 4 + tbl_slew_ns/2)*1e-9} 0)
+vbl bl_top 0 pwl(0 {vdd}
+@BL_FALL@
++ {(trestore_ns - tedge_ns/2)*1e-9} @BL_LOW@ {(trestore_ns + tedge_ns/2)*1e-9} {vdd}
+@BL_FALL_AGAIN@
++ )
 vrst rst 0 pwl(0 {vdd} {(1.0 - trst_slew_ns/2)*1e-9} {vdd} {(1.0 + trst_slew_ns/2)*1e-9} 0
 + {(treset_ns - trst_slew_ns/2)*1e-9} 0 {(treset_ns + trst_slew_ns/2)*1e-9} {vdd}
 + {(treset_ns + 0.5 - trst_slew_ns/2)*1e-9} {vdd} {(treset_ns + 0.5 + trst_slew_ns/2)*1e-9} 0)

@@ -48,7 +48,7 @@ xrst_b_load vvdd vvdd rst_b rel rst_b_idle vvdd vpwr vss mrf_latch m=16
 
 .control
 set num_threads=1
-tran 5p 13.1n 0 10p
+tran 5p 14.5n 0 10p
 write @RAW@ v(clk_pin) v(ph_a) v(ph_b) v(pch_a_n) v(rst_a) i(vcore)
 .endc
 .end
