@@ -1,5 +1,3 @@
-"""Characterise the real-number model from block benches and compare its write-to-read with the wtr deck."""
-
 import os
 import re
 import resource

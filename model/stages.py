@@ -1,5 +1,3 @@
-"""Stage delays, edges, currents and energies of the block benches, from their raw files."""
-
 import math
 import sys
 from pathlib import Path
