@@ -235,4 +235,27 @@ sequencer, which are not drawn. The picture is ``make plot`` from ``make layout`
 Using the model and the netlists
 --------------------------------
 
-USING_TEXT
+The transistor view is a set of SPICE netlists for ngspice with the sky130A models. A deck includes
+``netlist/mrf_top.spice`` and the levels below it (``mrf_array``, ``mrf_col``, ``mrf_halfcol``,
+``mrf_phase``, ``mrf_ctrl``) and the six leaf cells in ``cells/``, and instantiates ``mrf_top``
+with the pin order above. The sequencer runs inside ``mrf_ctrl`` through ngspice's co-simulation
+with Icarus Verilog, from ``build/rtl/mrf_seq.vvp`` (``make rtl``). ``mrf_ctrl`` names it as
+``$ROOT/build/rtl/mrf_seq.vvp``, which signoff fills in, so a plain ngspice run must put in the path. ``benches/sleep.sp`` and ``benches/pattern.sp`` are complete examples. The drawn
+half column's GDS is ``build/layout/mrf_halfcol.gds`` (``make layout``). The flow's routed
+sequencer and its cell list come from ``flow/run.sh``.
+
+The logic view is ``model/mrf_model.sv``, a real-number SystemVerilog model with the pins of the
+macro and ``rtl/mrf_seq.sv`` inside it. Every delay, current and energy is a parameter, and its
+defaults are the tt figures of the model bench. For another corner, take the parameter file that
+the model bench writes into its run folder, ``mrf_model_parameters.svh`` (``signoff sim
+signoff/mrf.toml model --corner ss``), and compile with it::
+
+    iverilog -g2012 -o sim.vvp build/signoff/mrf.sim.model/spec/model/ss/mrf_model_parameters.svh \
+        testbench.sv model/mrf_model.sv rtl/mrf_seq.sv
+
+with the model instantiated as ``mrf_model #(`MODEL_PARAMETERS) dut (...)``. The model holds the
+array in ``mem``, the phases in ``ph_a`` and ``ph_b``, the half bitlines in ``bl_a_top`` and its
+siblings, the supply current in ``idd_ma`` and the energy in ``energy_pj``. It does not simulate
+the sag of vvdd, so its write-to-read reads 10 % fast against the transistors (below), and its
+sleep current leaves out the sequencer's cells. ``verif/`` holds the sequencer's self-checking
+bench around it.
