@@ -79,7 +79,11 @@ module mrf_seq (
             ready <= next == AWAKE;
             live  <= next == WAKE3 || next == AWAKE;
 
+            // A sleep sampled at the edge of the first access after a wake drops run once
+            // that phase A has started, so rel rises with STOP as well and the access is read
+            // out until CLAMPED. Coming from AWAKE, rel is high already.
             case (next)
+                STOP:    rel <= 1'b1;
                 CLAMPED: begin
                     clamp <= 1'b1;
                     rel   <= 1'b0;
