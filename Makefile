@@ -69,6 +69,13 @@ test: pytest signoff pending
 sim: all
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt
 
+# SEQUENCER BENCHES
+# Icarus only, so neither needs the netlists or the layout.
+.PHONY: seq
+seq:
+	$(call TIMED,seq) $(SIGNOFF) sim $(CONFIG) seq
+	$(call TIMED,seqreset) $(SIGNOFF) sim $(CONFIG) seqreset
+
 # A missed row or a failed run makes the target fail, after its table is written.
 crossings:
 	$(MAKE) -k crossings-blocks crossings-sleep
