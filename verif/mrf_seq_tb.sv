@@ -22,7 +22,9 @@ module mrf_seq_tb;
     logic [15:0] rd_a, rd_b;
     logic        ready;
 
-    mrf_model dut (.*);
+    // vvdd is stepped every nanosecond instead of every 50 ps. Nothing here reads it, and the
+    // finer step costs a quarter of the run.
+    mrf_model #(.t_step_ns(1.0)) dut (.*);
 
     always #(TCLK_NS / 2) clk = !clk;
 
@@ -53,6 +55,9 @@ module mrf_seq_tb;
     int clock_failures = 0;      // short pulses on gclk
     int stuck_failures = 0;      // ready still low four edges after sleep fell
     int unknown_failures = 0;    // X or Z on a sequencer output or on ready
+
+    // COVERAGE
+    int entries = 0, abandoned = 0, wake_aborts = 0, rd_checked = 0;
 
     // REFERENCE OF THE SEQUENCER
     int         step = ASLEEP;
@@ -170,22 +175,38 @@ module mrf_seq_tb;
             low_edges = sleep ? 0 : low_edges + 1;
             case (step)
                 AWAKE:  if (sleep) enter0();
-                ENTRY0: if (sleep) enter1(); else wake0();
-                ENTRY1: if (sleep) go_asleep(); else wake0();
-                ASLEEP: if (!sleep) wake0();
-                WAKE0:  if (sleep) enter1();
+                ENTRY0: if (sleep) enter1();
                         else begin
+                            abandoned++;
+                            wake0();
+                        end
+                ENTRY1: if (sleep) begin
+                            entries++;
+                            go_asleep();
+                        end else begin
+                            abandoned++;
+                            wake0();
+                        end
+                ASLEEP: if (!sleep) wake0();
+                WAKE0:  if (sleep) begin
+                            wake_aborts++;
+                            enter1();
+                        end else begin
                             step = WAKE1;
                             en_n_ref[1] = 1'b0;
                         end
-                WAKE1:  if (sleep) enter1();
-                        else begin
+                WAKE1:  if (sleep) begin
+                            wake_aborts++;
+                            enter1();
+                        end else begin
                             step = WAKE2;
                             en_n_ref[3:2] = 2'b00;
                             clamp_ref = 1'b0;
                         end
-                WAKE2:  if (sleep) enter0();
-                        else begin
+                WAKE2:  if (sleep) begin
+                            wake_aborts++;
+                            enter0();
+                        end else begin
                             step      = AWAKE;
                             rel_ref   = 1'b1;
                             ready_ref = 1'b1;
@@ -316,6 +337,7 @@ module mrf_seq_tb;
         logic [15:0] want;
         if (!started) return;
         want = rel_ref ? latch : 16'h0;
+        if (sure != 16'h0) rd_checked++;
         if (((rd ^ want) & sure) !== 16'h0) begin
             if (first) failed(wake_failures, "wake");
             else if (step == ENTRY0) failed(hold_failures, "hold");
@@ -607,6 +629,10 @@ module mrf_seq_tb;
         $display("sleep_requests = %0d", requests);
         $display("short_sleep_requests = %0d", short_requests);
         $display("random_resets = %0d", resets);
+        $display("entries = %0d", entries);
+        $display("abandoned_entries = %0d", abandoned);
+        $display("wake_aborts = %0d", wake_aborts);
+        $display("rd_checked = %0d", rd_checked);
         $display("order_failures = %0d", order_failures);
         $display("stagger_failures = %0d", stagger_failures);
         $display("clamp_failures = %0d", clamp_failures);
