@@ -43,6 +43,99 @@ seq_ua            0.0063  0.0049  0.27    budget 0.5 at ff, Liberty
 
 The whole-macro figures of the wake are in the integration notes, section "Wake inrush".
 
+Logic testbenches
+-----------------
+
+Two Icarus benches check the sequencer as logic. ``verif/mrf_seq_tb.sv`` runs ``mrf_seq``
+inside the real-number model ``mrf_model`` at the model's default delays and compares it with a
+reference of the step table and a reference of the array. ``verif/mrf_seq_reset_tb.sv`` runs
+``mrf_seq`` alone. Both are command benches without corners (``seq`` and ``seqreset``), started
+by ``verif/run.sh``, which fails when iverilog or vvp fails or when the row's figure is not the
+last line printed. ``make seq`` runs both through ``signoff sim``.
+
+Port A inputs change 0.2 ns after the rising edge and port B inputs 0.2 ns after the falling
+edge. sleep changes only 0.2 ns after a rising edge, and clk has a 5 ns period. The random
+numbers come from a fixed xorshift seed, and the run length is a count of cycles. The bench
+first runs directed cases: a full entry and wake, sleep pulses of one to three cycles from the
+awake state, a sleep of one or two cycles at each wake step, and rst_n falling in the middle of
+each entry and wake step at an odd time. Then come 100,000 cycles of random scheduler traffic.
+Each write carries one set row or none, as the scheduler guarantees. Sleep requests of 1 to 42
+cycles are mixed in at random, with eight resets at odd times. The traffic never stops, so the
+enables are also present while run is low.
+
+Each check counts its own failures, and ``failures`` is their sum.
+
+=====================  ==========================================================
+Figure                 Failure counted
+=====================  ==========================================================
+order_failures         an output differs from the step table at a half cycle, or
+                       changes away from a clock edge
+stagger_failures       segment 1 opens less than a cycle after segment 0, segments 2
+                       and 3 apart or less than a cycle after segment 1, segments
+                       closing apart, or run high with a segment off
+clamp_failures         clamp rises less than a cycle after run falls, run rises less
+                       than half a cycle after clamp falls, or a phase line rises
+                       less than a cycle after clamp falls or while it is high
+precharge_failures     a half bitline not precharged as rel or run rises
+hold_failures          rd wrong before rel falls after a sleep, or a phase running
+                       after the phase A of the edge that samples sleep
+wake_failures          ready not exactly 15 ns after the edge that samples sleep low,
+                       or the first access after a wake read or written wrongly
+pulse_failures         a sleep pulse of one to three cycles, or a sleep during a wake
+                       step, that does not end awake 15 ns after the first edge that
+                       samples sleep low, or trips any step check
+reset_failures         the macro not asleep 50 ps after rst_n falls, or not awake
+                       15 ns after the first edge that follows the release
+read_failures          rd_a or rd_b against the reference at the end of its own phase
+                       and of the other phase
+array_failures         the model's cells against the reference
+phase_failures         ph_a or ph_b against run as latched at the clock edge
+clock_failures         a gclk pulse shorter than half a cycle, away from a reset
+stuck_failures         ready low after four edges that sample sleep low
+unknown_failures       X or Z on a sequencer output or on ready
+=====================  ==========================================================
+
+The reference of the sequencer is the step table with these transitions. A sleep sampled low
+in Entry 0 or Entry 1 abandons the entry and starts Wake 0 at that edge, with the segments
+that are already on left on. A sleep sampled high in Wake 0 or Wake 1 goes to Entry 1. A sleep
+sampled high at the Wake 4 edge goes to Entry 0, so the phase A of that edge runs and is read
+out until Entry 1. The reference of the array keeps the contents by row and marks as unknown
+every cell that it cannot vouch for. These are every cell at power-up and the columns of a write
+that was under way when rst_n fell, because in the macro the clamp may cut such a write short.
+
+The table releases clamp at Wake 2 and raises run half a cycle later, at the falling edge.
+The run latches admit no phase before the next rising edge, so the wordline drivers see
+clamp low for a whole cycle before the first phase. The bench checks that cycle against the
+phase lines and the half cycle against run.
+
+The reset test starts three copies of ``mrf_seq`` with every register unknown and clk
+running. Two see rst_n fall at 3.37 ns and rise at 11.13 ns, one with sleep low and one with
+sleep high. The third has rst_n low from time 0, so only the clock edges during reset clear it.
+From the release on, every output change and every half cycle is sampled for X or Z. All
+three copies then go through a wake, a full entry, a wake and a one-cycle pulse, and the run
+stops without its figure if a copy never reaches ready.
+
+The figures are from the real-number model and the RTL, not from transistors, run on this
+machine with Icarus 13.0. ``seq`` and ``seqreset`` were run with ``signoff sim
+signoff/mrf.toml seq`` (and ``seqreset``), which has no corner for them. F4 was run with
+``verif/run.sh seq`` on a copy with the patch applied.
+
+==============  ================  =======  ===========
+Run             Figure            Value    CPU time
+==============  ================  =======  ===========
+seq             failures          0        440 s
+seqreset        unknown_outputs   0        1.4 s
+seq with F4     failures          546      435 s
+==============  ================  =======  ===========
+
+With F4 applied, order_failures read 362, stagger_failures 174 and pulse_failures 10, and
+every other count stayed at 0.
+
+The seq run covered 160 entries to the asleep state, 218 abandoned entries and 13 sleeps
+sampled during a wake step, with 401,607 rd samples compared. Of its 346 random sleep requests,
+208 lasted one or two cycles. Nearly all of its CPU time is spent in the model, whose cells and
+read stacks are evaluated bit by bit at every wordline and data change.
+
 Failures met
 ------------
 
@@ -96,6 +189,16 @@ Sleep current not settled
    before ``idd_off_ua``. The two agree within 5 % at tt and ff, and within
    11 % at ss, where both are below 1 nA.
 
+First access lost to a sleep at the wake edge
+   The seq bench found that a sleep sampled high at the Wake 4 edge sent the sequencer to
+   STOP with rel still low. The phase A of that edge runs, because run was high before the
+   edge, and it is the first access after the wake. Its write landed but its read never
+   reached rd, against the rule that rd holds the phase A under way until 5 ns after the
+   edge that samples sleep. STOP now raises rel, which is high already when STOP follows
+   AWAKE, so the access is read out until CLAMPED. The flip-flop count is unchanged, and the
+   Liberty share at ff 1.9 V 105 C fell from 0.269 to 0.264 uA (``benches/seq_share.py``).
+   The bench keeps the case among its directed sleeps in each wake step.
+
 Open points
 -----------
 
@@ -104,4 +207,6 @@ Open points
 * A clock buffer between the clk pin and the OR2 would toggle while asleep.
   The flow must keep the OR2 at the clock root.
 * rst_n must be released away from a rising edge of clk, since its removal
-  time is not checked here.
+  time is not checked here. The seq bench releases it at least 0.5 ns away.
+* The seq run takes about 7 CPU minutes against a target of about 2, nearly
+  all of it in the model.

@@ -133,6 +133,7 @@ has every failure on the list in `signoff/pending`.
 | `make sim` | the whole-macro pattern bench at tt, through `signoff sim` |
 | `make test` | what CI runs: builds the RTL, the generated netlists and the half column's GDS, runs the tests of the measurement code, `signoff run signoff/mrf.toml` and `signoff run signoff/halfcol.toml`, each timed, and prints `signoff/pending` |
 | `make rtl` | compiles `rtl/mrf_seq.sv` for co-simulation |
+| `make seq` | the sequencer benches in Icarus, `seq` (the sequencer inside the real-number model, against the step table and a reference of the array) and `seqreset`, through `signoff sim`, each timed |
 | `make netlists` | regenerates `netlist/mrf_array.spice`, `netlist/mrf_top.spice` and the pattern and sleep stimulus |
 | `make layout` | draws `build/layout/mrf_halfcol.gds` with Magic from `layout/mrf_halfcol.tcl` |
 | `make plot` | redraws `doc/mrf_halfcol_layout.png` from the GDS with KLayout |
