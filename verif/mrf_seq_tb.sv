@@ -64,7 +64,7 @@ module mrf_seq_tb;
     logic       run_ref = 1'b0, clamp_ref = 1'b1, rel_ref = 1'b0, ready_ref = 1'b0;
     logic [3:0] en_n_ref = 4'hf;
     logic       started = 1'b0;
-    realtime    rise_at = -100.0, fall_at = -100.0, reset_at = -100.0, release_at = -100.0;
+    realtime    rise_at = -100.0, fall_at = -100.0, reset_at = -100.0;
     realtime    awake_at = -100.0, ready_rose_at = -100.0;
     int         low_edges = 0;
 
@@ -247,8 +247,6 @@ module mrf_seq_tb;
             failed(reset_failures, "reset");
     end
 
-    always @(posedge rst_n) release_at = $realtime;
-
     // SEQUENCER OUTPUTS AT EVERY HALF CYCLE
     task automatic check_sequencer();
         if (!started) return;
@@ -318,8 +316,10 @@ module mrf_seq_tb;
         #0.5;
         if (armed) begin
             if (ph_b !== phase_b_runs || ph_a !== 1'b0) begin
-                if (step == ENTRY0 || step == ENTRY1 || step == ASLEEP) failed(hold_failures, "hold");
-                else failed(phase_failures, "phase");
+                if (step == ENTRY0 || step == ENTRY1 || step == ASLEEP)
+                    failed(hold_failures, "hold");
+                else
+                    failed(phase_failures, "phase");
             end
         end
 
@@ -361,7 +361,8 @@ module mrf_seq_tb;
     always @(posedge ready) begin
         ready_rose_at = $realtime;
         #TOL_NS;
-        if (started && rst_n && !(ready_ref && near(awake_at + TOL_NS))) failed(wake_failures, "wake");
+        if (started && rst_n && !(ready_ref && near(awake_at + TOL_NS)))
+            failed(wake_failures, "wake");
     end
 
     always @(posedge clk) begin
@@ -383,7 +384,8 @@ module mrf_seq_tb;
 
     always @(seq_en_n) begin
         if (started && rst_n) begin
-            if (en_n_before[0] && !seq_en_n[0] && seq_en_n[3:1] !== 3'b111) failed(stagger_failures, "stagger");
+            if (en_n_before[0] && !seq_en_n[0] && seq_en_n[3:1] !== 3'b111)
+                failed(stagger_failures, "stagger");
             if (en_n_before[1] && !seq_en_n[1] && (seq_en_n[0] || $realtime - on_at[0] < TCLK_NS - TOL_NS))
                 failed(stagger_failures, "stagger");
             if (en_n_before[3:2] != 2'b00 && seq_en_n[3:2] != en_n_before[3:2]
@@ -434,8 +436,6 @@ module mrf_seq_tb;
 
     // TRAFFIC
     // The scheduler keeps at most one set bit in a column, so a write carries one row or none.
-    logic traffic = 1'b1;
-
     task automatic random_port(output logic [15:0] we, wd, re);
         int unsigned pick;
         pick = draw() % 16;
@@ -449,12 +449,12 @@ module mrf_seq_tb;
 
     always @(posedge clk) begin
         #TLAUNCH_NS;
-        if (traffic) random_port(we_a, wd_a, re_a);
+        random_port(we_a, wd_a, re_a);
     end
 
     always @(negedge clk) begin
         #TLAUNCH_NS;
-        if (traffic) random_port(we_b, wd_b, re_b);
+        random_port(we_b, wd_b, re_b);
     end
 
     // DIRECTED STEPS
@@ -493,7 +493,7 @@ module mrf_seq_tb;
         if (step_failures() != failures_before) failed(pulse_failures, "pulse");
     endtask
 
-    // sleep during wake step k: asleep, low for k edges, then high for count edges
+    // asleep, low for k edges, then high for count edges
     task automatic sleep_in_wake(input int k, input int count);
         realtime low_edge;
         sleep_for(4);
@@ -566,7 +566,7 @@ module mrf_seq_tb;
             cycles(1);
         end
 
-        // sleep again during each wake step
+        // sleep again at each wake step and in the first awake cycle
         for (int k = 1; k <= 4; k++)
             for (int count = 1; count <= 2; count++) begin
                 sleep_in_wake(k, count);
@@ -608,11 +608,12 @@ module mrf_seq_tb;
             for (int k = 0; k < RANDOM_RESETS; k++)
                 if (cycle == reset_cycles[k]) begin
                     // away from the clock edges, and released away from a rising edge
-                    reset_delay = 0.4 + (draw() % 1800) / 1000.0 + (draw() % 2) * TCLK_NS / 2;
+                    reset_delay = 0.4 + (draw() % 1500) / 1000.0 + (draw() % 2) * TCLK_NS / 2;
                     reset_width = 2.0 + (draw() % 10000) / 1000.0;
                     release_time = $realtime + reset_delay + reset_width - rise_at;
                     while (release_time - TCLK_NS * $floor(release_time / TCLK_NS) < 0.5
-                           || release_time - TCLK_NS * $floor(release_time / TCLK_NS) > TCLK_NS - 0.5) begin
+                           || release_time - TCLK_NS * $floor(release_time / TCLK_NS)
+                              > TCLK_NS - 0.5) begin
                         reset_width += 1.0;
                         release_time += 1.0;
                     end
