@@ -332,10 +332,11 @@ module mrf_seq_tb;
     end
 
     // rd is the latch, gated by rel. Between the edge that samples sleep and rel falling it
-    // must hold the phase A under way and the phase B before it.
+    // must hold the phase A under way and the phase B before it. rd is not judged within 1 ns
+    // of rst_n falling, because rel reaches rd through a delay that the reference does not have.
     task automatic check_rd(input logic [15:0] rd, latch, sure, input logic first);
         logic [15:0] want;
-        if (!started) return;
+        if (!started || $realtime - reset_at < 1.0) return;
         want = rel_ref ? latch : 16'h0;
         if (sure != 16'h0) rd_checked++;
         if (((rd ^ want) & sure) !== 16'h0) begin
