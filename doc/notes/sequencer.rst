@@ -102,6 +102,8 @@ sampled high at the Wake 4 edge goes to Entry 0, so the phase A of that edge run
 out until Entry 1. The reference of the array keeps the contents by row and marks as unknown
 every cell that it cannot vouch for. These are every cell at power-up and the columns of a write
 that was under way when rst_n fell, because in the macro the clamp may cut such a write short.
+rd is not judged within 1 ns after rst_n falls, since rel reaches rd through the model's release
+delay. A random reset 0.1 ns before an rd sample once counted a false read failure there.
 
 The table releases clamp at Wake 2 and raises run half a cycle later, at the falling edge.
 The run latches admit no phase before the next rising edge, so the wordline drivers see
@@ -123,16 +125,16 @@ signoff/mrf.toml seq`` (and ``seqreset``), which has no corner for them. F4 was 
 ==============  ================  =======  ===========
 Run             Figure            Value    CPU time
 ==============  ================  =======  ===========
-seq             failures          0        440 s
-seqreset        unknown_outputs   0        1.4 s
-seq with F4     failures          546      435 s
+seq             failures          0        429 s
+seqreset        unknown_outputs   0        2.0 s
+seq with F4     failures          546      521 s
 ==============  ================  =======  ===========
 
 With F4 applied, order_failures read 362, stagger_failures 174 and pulse_failures 10, and
 every other count stayed at 0.
 
 The seq run covered 160 entries to the asleep state, 218 abandoned entries and 13 sleeps
-sampled during a wake step, with 401,607 rd samples compared. Of its 346 random sleep requests,
+sampled during a wake step, with 401,591 rd samples compared. Of its 346 random sleep requests,
 208 lasted one or two cycles. Nearly all of its CPU time is spent in the model, whose cells and
 read stacks are evaluated bit by bit at every wordline and data change.
 
