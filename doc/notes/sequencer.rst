@@ -206,15 +206,7 @@ Open points
 
 * The d_cosim output delay is a fixed 300 ps (the kit flip-flop's clock to
   output time at tt) at every corner.
-<<<<<<< HEAD
 * rst_n must be released between 0.1 and 2.0 ns after a rising edge of clk,
   the window in which the flow times its recovery and removal (sequencer flow
-  notes, section "Constraints").
-=======
-* A clock buffer between the clk pin and the OR2 would toggle while asleep.
-  The flow must keep the OR2 at the clock root.
-* rst_n must be released away from a rising edge of clk, since its removal
-  time is not checked here. The seq bench releases it at least 0.5 ns away.
-* The seq run takes about 7 CPU minutes against a target of about 2, nearly
-  all of it in the model.
->>>>>>> seq
+  notes, section "Constraints"). The seq bench releases it at least 0.5 ns
+  away from a rising edge.
