@@ -184,8 +184,11 @@ The revised plan and the netlists were read, and cases were worked by hand, with
      - The model's write-to-read is the sum of separately characterised stages (write driver into a
        row, wordline driver, phase replica, one read stack against the keeper, latch into 10 fF),
        compared with the whole-column wtr deck.
-     - model bench (``model_agreement``) and fault F2 through a project row of the model at ss, not
-       built yet (signoff/pending).
+     - model bench (``model_agreement`` at tt, project rows ``model_write_to_read`` and
+       ``model_bitline_stage`` at ss). Fault F2 (the keeper at minimum length) moves the model's
+       write-to-read at ss only from 1.56 to 1.73 ns, under its 2.0 ns row, which stays listed as a
+       miss; the same patch takes the bitline stage from 0.273 to 0.366 ns, over its 0.35 ns share,
+       and fails ``model_bitline_stage``.
    * - 19
      - The sleep current at ss -40 C read 1.59 uA, where leakage is negligible. After the latch fix the
        ff floor is about 0.4 uA, so this current decides both the limit and the stretch row.
@@ -243,7 +246,9 @@ Review of the sequencing
      - high
      - If sleep is sampled low before the last entry step, the entry is abandoned and the wake-up starts at
        that edge with the header segments still on.
-     - one-cycle and two-cycle sleep pulses in the sequencer bench, which is not built yet.
+     - sequencer bench (``sequencer_bench``): one- and two-cycle sleep pulses in every entry and wake
+       step, and 346 random sleep requests (208 of one or two cycles) among 100,000 cycles of traffic.
+       Fault F4 (segments 2 and 3 one step late, so run rises before they conduct) fails it.
    * - 24
      - The whole array never runs under mismatch, so a column whose driver mismatch eats the 100 ps select
        margin can latch a false 1.
@@ -261,3 +266,47 @@ Review of the sequencing
        ``flow_gate_setup`` and ``flow_gate_hold``), with sleep constrained to change 0.1 to 2.0 ns
        after the rising edge. A scratch constraint with sleep 0.5 ns before the rising edge failed
        the gating hold by 0.54 ns.
+
+Review of the model, the sequencer bench and the flow
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - A sleep sampled high at the Wake 4 edge, the first access after a wake, sent the sequencer to
+       STOP with rel still low. That phase A ran and its write landed, but its read never reached rd.
+     - high
+     - STOP raises rel as well, so the access is read out until CLAMPED. Coming from AWAKE, rel is
+       high already, and the flip-flop count is unchanged.
+     - sequencer bench, directed sleeps in every wake step (``sequencer_bench``).
+   * - 27
+     - The planted keeper of minimum length is not far too strong. The keeper fights only until the
+       sense inverter flips, so the model's write-to-read at ss moves from 1.56 to 1.73 ns and
+       stays under its 2.0 ns row.
+     - medium
+     - No change to the design. The model's bitline stage is held to its 0.35 ns share of the
+       write-to-read budget at ss, which the fault exceeds (0.366 ns).
+     - model bench (``model_bitline_stage``), fault F2 on both rows, the write-to-read entry listed
+       as a miss in signoff/pending.
+   * - 28
+     - With the stock clock tree on gclk, run, launched at the falling edge, missed the rising edge
+       by 0.16 to 0.17 ns at the slow corner: the OR gate's fall is 0.8 ns there and the buffers
+       added 0.6 ns.
+     - medium
+     - The tree builder gets clk as its only net, finds the OR gate as its one sink and builds no
+       tree, so the OR gate drives the ten flip-flops itself.
+     - flow bench, setup at the slow corner (``flow_slow_setup``) and ``flow_clk_loads``.
+   * - 29
+     - OpenSTA timed the OR gate's gating hold one period off: a scratch constraint with sleep
+       changing 0.5 ns before the rising edge still passed with 4.46 ns.
+     - medium
+     - A hold multicycle of -1 through the gate's other input. The same scratch case then failed by
+       0.54 ns.
+     - flow bench (``flow_gate_hold``).

@@ -222,12 +222,11 @@ module mrf_model #(
     // A cell follows its row's wd while its column's wwl is high. The model's cells start
     // cleared, where the silicon's start at random.
     always @(wwl_a or wd_line_a or wwl_b or wd_line_b) begin
-        for (int r = 0; r < 16; r++)
-            for (int c = 0; c < 16; c++) begin
-                if (wwl_a[c]) mem[r][c] = wd_line_a[r];
-                if (wwl_b[c]) mem[r][c] = wd_line_b[r];
-                stored[r*16 + c] = mem[r][c];
-            end
+        for (int r = 0; r < 16; r++) begin
+            mem[r] = (mem[r] & ~wwl_a) | ({16{wd_line_a[r]}} & wwl_a);
+            mem[r] = (mem[r] & ~wwl_b) | ({16{wd_line_b[r]}} & wwl_b);
+            stored[r*16 +: 16] = mem[r];
+        end
     end
 
     // HEADER

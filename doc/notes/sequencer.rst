@@ -125,7 +125,7 @@ signoff/mrf.toml seq`` (and ``seqreset``), which has no corner for them. F4 was 
 ==============  ================  =======  ===========
 Run             Figure            Value    CPU time
 ==============  ================  =======  ===========
-seq             failures          0        429 s
+seq             failures          0        136 s
 seqreset        unknown_outputs   0        2.0 s
 seq with F4     failures          546      521 s
 ==============  ================  =======  ===========
@@ -135,8 +135,10 @@ every other count stayed at 0.
 
 The seq run covered 160 entries to the asleep state, 218 abandoned entries and 13 sleeps
 sampled during a wake step, with 401,591 rd samples compared. Of its 346 random sleep requests,
-208 lasted one or two cycles. Nearly all of its CPU time is spent in the model, whose cells and
-read stacks are evaluated bit by bit at every wordline and data change.
+208 lasted one or two cycles. Nearly all of its CPU time is spent in the model. The first run
+took 429 s while the model updated its cells bit by bit at every wordline and data change;
+with a whole row at a time it takes 136 s (``verif/run.sh seq``, the same counts). The F4 run
+was timed before that change.
 
 Failures met
 ------------

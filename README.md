@@ -123,8 +123,10 @@ longest run, about 29) and 2.5 for `signoff/halfcol.toml`, within the 180 CPU mi
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice (with XSPICE and the Icarus co-simulation library), Icarus Verilog, Yosys, Magic, Netgen,
-KLayout's Python module (for the layout picture) and the sky130A PDK under `$PDK_ROOT`. Only a
+ngspice (with XSPICE and the Icarus co-simulation library), Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout's Python module (for the layout
+picture), matplotlib (for the datasheet's curves only) and the sky130A PDK under `$PDK_ROOT`. The
+datasheet is `doc/datasheet.rst`. Only a
 `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN`
 has every failure on the list in `signoff/pending`.
 
@@ -137,6 +139,9 @@ has every failure on the list in `signoff/pending`.
 | `make netlists` | regenerates `netlist/mrf_array.spice`, `netlist/mrf_top.spice` and the pattern and sleep stimulus |
 | `make layout` | draws `build/layout/mrf_halfcol.gds` with Magic from `layout/mrf_halfcol.tcl` |
 | `make plot` | redraws `doc/mrf_halfcol_layout.png` from the GDS with KLayout |
+| `make flow` | the kit's stock OpenROAD flow on the sequencer (sky130hd), through `signoff sim`, timed |
+| `make flow-cells` | reruns the flow and rewrites the committed cell list `flow/mrf_seq_cells.txt`, which the sleep figure reads |
+| `make curves` | reruns the benches behind the datasheet's curves and redraws `doc/wtr_ss.png`, `doc/wake_tt.png` and `doc/wtr_supply.png` (the last also needs `make crossings`) |
 | `make crossings` | the block benches at nine crossings of process, supply, temperature and MIM corner, and the whole-macro sleep bench at ff 1.9 V -40 C (`sweeps/mrf_sweeps.toml`) |
 | `make mismatch` | the whole-macro pattern under two fixed-seed mismatch samples at ss and at ff; `JOBS` sets the runs at once |
 
@@ -152,8 +157,11 @@ simulations at once as there are cores and 6.3 GB of memory each, since a whole-
 | netlist/ | mrf_halfcol, mrf_col, mrf_phase, mrf_ctrl, and the generated mrf_array and mrf_top |
 | benches/ | ngspice decks, their Python measurements and the pattern generator |
 | rtl/ | the sequencer |
+| model/ | the real-number model, its characterisation script and its block decks |
+| verif/ | the sequencer's self-checking bench and reset test, and their run script |
+| flow/ | the stock flow's configuration, constraints and run script for the sequencer, and the routed cell list |
 | layout/ | the Magic script that draws mrf_halfcol and the script of its picture |
 | signoff/ | the configurations of the macro and the half column, the locked limits copies and the pending list |
 | sweeps/ | the configuration of the crossings and of the pattern under mismatch |
 | tests/ | tests of the measurement code, their cases, planted faults |
-| doc/ | design review, design notes and the picture of the half column |
+| doc/ | datasheet, design review, design notes, the curves and the picture of the half column, and the script of the curves |
