@@ -44,20 +44,20 @@ The unit that is drawn is the half column (mrf_halfcol): 8 cells, two mrf_pch an
 Pins
 ----
 
-=========  =====  =======  ========================================================================
-Pin        Dir    Width    Function
-=========  =====  =======  ========================================================================
-clk        in     1        200 MHz, high is phase A, low is phase B
-we_a/b     in     16 + 16  column write enables
-wd_a/b     in     16 + 16  row write data
-re_a/b     in     16 + 16  row read enables
-rd_a/b     out    16 + 16  column read data, 1 when an enabled row holds or is being written with 1
-sleep      in     1        power-down request, sampled by the rising edge of clk, changing only
-                           while clk is high
-rst_n      in     1        sequencer reset, asserted asynchronously, leaves the macro asleep
-ready      out    1        high while awake with outputs valid
-vdd, vss   supply          1.7 V to 1.9 V, -40 C to 105 C
-=========  =====  =======  ========================================================================
+=========  ======  =======  ========================================================================
+Pin        Dir     Width    Function
+=========  ======  =======  ========================================================================
+clk        in      1        200 MHz, high is phase A, low is phase B
+we_a/b     in      16 + 16  column write enables
+wd_a/b     in      16 + 16  row write data
+re_a/b     in      16 + 16  row read enables
+rd_a/b     out     16 + 16  column read data, 1 when an enabled row holds or is being written with 1
+sleep      in      1        power-down request, sampled by the rising edge of clk, changing only
+                            while clk is high
+rst_n      in      1        sequencer reset, asserted asynchronously, leaves the macro asleep
+ready      out     1        high while awake with outputs valid
+vdd, vss   supply           1.7 V to 1.9 V, -40 C to 105 C
+=========  ======  =======  ========================================================================
 
 Every pin is on vdd. The subcircuit ``mrf_top`` (``netlist/mrf_top.spice``) takes them in the order
 vdd, vss, clk, rst_n, sleep, we_a0 to we_a15, wd_a, re_a, we_b, wd_b, re_b, rd_a, rd_b, ready.
@@ -83,20 +83,20 @@ The figure is the wtr bench at ss 1.7 V -40 C (``make curves``, run ``signoff si
 wtr --corner ss --at vdd=1.7,1.8,1.9``) on the extracted half column, in the cycle that writes a 1
 into row 3 while row 3 is read. The half bitline is row 3's, inside the drawn half column.
 
-=====================================================  =============  ===========================
-Timing                                                 Value          Condition
-=====================================================  =============  ===========================
-clock period                                           5 ns           4 ns met at ss (stretch)
-inputs valid after their clock edge                    0.2 ns at most held for a cycle
-write data at the pin to rd, same phase                1.744 ns       ss, limit 2.0 ns
-setup inside the macro, settled input to wordline      119.8 ps       ff, the smallest corner
-rd_a valid                                             to the next    latch reset of phase A
-                                                       phase A
-sleep                                                  changes only   sampled by the rising edge
-                                                       while clk high
-first access after wake                                15 ns          after the edge that samples
-                                                                      sleep low
-=====================================================  =============  ===========================
+===========================================  ==================  =================================
+Timing                                       Value               Condition
+===========================================  ==================  =================================
+clock period                                 5 ns                4 ns met at ss (stretch row)
+inputs after their clock edge                at most 0.2 ns      held for a whole cycle
+write data at the pin to rd, same phase      1.744 ns            ss, limit 2.0 ns
+settled inputs to the first wordline         119.8 ps            ff, the smallest of the corners
+rd_a valid                                   to the next phase   until its latch reset
+                                             A
+sleep after the rising edge of clk           0.1 to 2.0 ns       the window the flow times
+rst_n release after the rising edge of clk   0.1 to 2.0 ns       recovery and removal
+first access after wake                      15 ns               after the edge that samples
+                                                                 sleep low
+===========================================  ==================  =================================
 
 Sleep entry and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -130,35 +130,98 @@ tt``), whole macro with the extracted half column, around the edge that samples 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one CI run (``.ci/run`` on a clean clone, which runs ``signoff run
-signoff/mrf.toml`` and ``signoff run signoff/halfcol.toml``) at tt 1.8 V 27 C, ss 1.7 V -40 C and
-ff 1.9 V 105 C. Every transistor bench simulates the half column from its extracted layout
+Unless another run is named, every figure below comes from one CI run (``.ci/run`` on a clean
+clone, which runs ``signoff run signoff/mrf.toml`` and ``signoff run signoff/halfcol.toml``) at tt
+1.8 V 27 C, ss 1.7 V -40 C and ff 1.9 V 105 C. Every transistor bench simulates the half column from its extracted layout
 (capacitance only) and the rest of the macro from its netlists, with wire loads taken from that
 extraction. Only the limit's corner is judged where a corner is named.
 
-CHARACTERISTICS_TABLE
+=====================================================  ==================  ======  ======  ======
+Row (unit)                                             Limit               tt      ss      ff
+=====================================================  ==================  ======  ======  ======
+**Function, whole macro, pattern at 200 MHz**
+read back wrong (bits)                                 0                   0       0       0
+cells set, read as 1, cleared, read as 0               at least 256        256     256     256
+read back wrong at 250 MHz, stretch (bits)             0 at ss                     0
+setup inside the macro, input to wordline (ps)         at least 100 at     189.7   310.9   119.8
+                                                       ss and ff
+vvdd below vdd, largest drop (mV)                      at most 85 at ss    75.9    64.7    83.9
+active power (mW)                                      at most 6 at tt     5.78    4.96    7.55
+**Column, wtr bench**
+write data at the pin to rd, same phase (ns)           at most 2.0 at ss   1.250   1.744   0.989
+column reads and clear read wrong (bits)               0 at ss                     0
+**Column, droop bench, all 16 rwl high**
+bitline droop over a 2.5 ns phase, no bit set (mV)     at most 150 at ff                   1.63
+bitline dip from a 1 written into a row not read (mV)  at most 150 at ff                   62.4
+**Cell, snm bench**
+hold SNM, worst of 100 samples, 1.7 V 105 C (mV)       at least 200        624.3
+**Power-down, sleep bench, whole macro**
+supply current, data retained (uA)                     at most 4 at ff,    0.080   0.077   0.376
+                                                       stretch 2
+last cycle against the one before (%)                  at most 5           1.1     0.99    0.25
+bits lost over power-down and wake-up                  0 at ff             0       0       0
+rd of the last reads held until rel falls (bits)       0                   0       0       0
+wake-up to the first correct read (ns)                 at most 25          16.4    16.8    16.1
+supply inrush, largest wake step (mA)                  at most 10, each    7.34    5.75    7.72
+                                                       step at most 8.5
+**Header, hdr bench, 10 pF load**
+inrush of the wake steps (mA)                          at most 10          7.69    6.21    7.12
+**Model, model bench**
+write-to-read, model against transistors (%)           at most 15 at tt    9.69    10.44
+write-to-read of the model (ns)                        at most 2.0 at ss   1.129   1.562
+read wordline to half bitline, bypass (ns)             at most 0.35 at ss  0.227   0.273
+**Sequencer, Icarus and the stock flow (no corner)**
+sequencer bench around the model, failures             0                   0
+outputs unknown after reset                            0                   0
+routed, violations                                     0                   0
+setup slack, slow Liberty corner, 5 % derate (ns)      at least 0          0.100
+hold slack, slow Liberty corner (ns)                   at least 0          0.209
+setup slack, fast Liberty corner (ns)                  at least 0          0.314
+hold slack, fast Liberty corner (ns)                   at least 0          0.053
+clock-gating setup at the root OR gate (ns)            at least 0          0.100
+clock-gating hold at the root OR gate (ns)             at least 0          0.066
+inputs that the clk pin drives                         exactly 1           1
+=====================================================  ==================  ======  ======  ======
+
+The wtr figures at tt and ff are not judged: tt comes from the model bench's own run of the wtr
+deck in the same CI run, and ff from ``make curves`` (``signoff sim signoff/mrf.toml wtr --corner
+ff --at vdd=1.7,1.8,1.9``, at 1.9 V). The sequencer's figures are logic and Liberty results, not
+transistor ones: the sequencer bench runs the model at its default tt delays, and the flow times
+the routed netlist with its extracted wiring at the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty
+(the kit has no ss view at 1.7 V).
+
+The drawn half column alone, from ``signoff run signoff/halfcol.toml`` in the same CI run, with
+the kit's standard cells also taken from their extraction:
+
+==============================================  ==================================================
+Figure                                          Value
+==============================================  ==================================================
+area                                            449.5 um\ :sup:`2`, 8.5 x 52.9 um
+DRC, KLayout deck and Magic's full rules        no violation (antenna rules not run)
+LVS against ``netlist/mrf_halfcol.spice``       184 transistors and 64 ports match
+write data to rd at ss (ns)                     1.861, limit 2.0
+==============================================  ==================================================
 
 Mismatch
 ~~~~~~~~
 
 The wtr and droop rows run three fixed-seed mismatch samples in CI, and the snm row a hundred.
 The whole-macro pattern ran under two fixed-seed samples at ss and at ff (``make mismatch``, outside
-CI) on the same netlists. Every device of the cells, drivers, precharge and latches is drawn from the
-kit's mismatch models.
+CI) on the same netlists. Each sample loads the kit's mismatch models with its own fixed seed.
 
-==============================================  ============  =========  =========  ===============
-Figure                                          Limit         ss         ff         Run
-==============================================  ============  =========  =========  ===============
-write data to rd, worst of 3 samples (ns)       2.0 at ss     MM_WTR                CI
-column reads and clear, 3 samples (bits)        0 at ss       MM_COL                CI
-bitline droop, worst of 3 samples (mV)          150 at ff                MM_DROOP   CI
-bitline dip of a written row, worst of 3 (mV)   150 at ff                MM_DIP     CI
-hold SNM, worst of 100 samples, 1.7 V 105 C     200 mV        MM_SNM mV             CI
-pattern read back wrong, 2 samples (bits)       0             0          0          make mismatch
-cells checked by the pattern, 2 samples         256           256        256        make mismatch
-setup margin, smallest of 2 samples (ps)        100           314.3      114.1      make mismatch
-==============================================  ============  =========  =========  ===============
-
+==============================================  ============  ===========  ========  =============
+Figure                                          Limit         Corner       Worst     Run
+==============================================  ============  ===========  ========  =============
+write data to rd, 3 samples (ns)                2.0           ss           1.762     CI
+column reads and clear, 3 samples (bits)        0             ss           0         CI
+bitline droop, 3 samples (mV)                   150           ff           1.66      CI
+bitline dip of a written row, 3 samples (mV)    150           ff           60.7      CI
+hold SNM, 100 samples (mV)                      200           1.7 V 105 C  624.3     CI
+pattern read back wrong, 2 samples (bits)       0             ss, ff       0         make mismatch
+cells checked by the pattern, 2 samples         256           ss, ff       256       make mismatch
+setup margin, 2 samples (ps)                    100           ss           314.3     make mismatch
+setup margin, 2 samples (ps)                    100           ff           114.1     make mismatch
+==============================================  ============  ===========  ========  =============
 
 Crossings of process, supply and temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -169,7 +232,7 @@ the transistors' corner. The SNM column is the nominal cell, without mismatch.
 
 ============  ============  =====  ======  ======  ======  ======  ======  ======  ======
 Crossing      Process       vdd V  Temp C  wtr ns  Errors  Droop   Dip mV  hdr mA  SNM mV
-                                                          mV
+                                                                   mV
 ============  ============  =====  ======  ======  ======  ======  ======  ======  ======
 Limit                                      2.0     0       150     150     10      200
 ff_1v7_hot    ff            1.7    105     1.175   0       1.61    61.6    6.30    634.6
@@ -214,12 +277,58 @@ design notes.
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-MODEL_TABLE
+The model's write-to-read is the sum of its stages, each characterised by a block bench at the
+corner (``model`` bench, section "Using the model and the netlists"). The transistors' figure is the
+whole-column wtr deck on the extracted half column at the same corner, run by the same bench.
+
+==========================================  ========  ========  ==========
+Figure                                      tt        ss        Limit
+==========================================  ========  ========  ==========
+clk to ph_a, phase replica (ns)             0.635     0.823
+ph_a to the read wordline (ns)              0.178     0.227
+read wordline to half bitline, bypass (ns)  0.227     0.273     0.35 at ss
+half bitline to rd, drawn latch (ns)        0.289     0.439
+write-to-read, model (ns)                   1.129     1.562     2.0 at ss
+write-to-read, transistors (ns)             1.250     1.744
+model against transistors (%)               9.69      10.44     15 at tt
+==========================================  ========  ========  ==========
+
+The model's write-to-read is the later of the written data (pin to wd, 0.331 and 0.446 ns) and
+the phase plus wordline, then the bitline and the latch, less the 0.2 ns launch. Fault F2 (the
+keeper at minimum length) moves the bitline stage at ss to 0.366 ns and the model's write-to-read
+to 1.727 ns, so it fails the bitline row but not the write-to-read row.
+
+Every stage of the model reads 5 to 17 % fast, because the block benches take vvdd from an ideal
+source while the wtr deck feeds the column through its share of the header, and because the read
+stack's bench uses schematic cells, whose bitline junctions are a quarter smaller than the drawn
+ones. The gap is left in the figure rather than corrected with a factor (model notes).
 
 Sleep current by block
 ----------------------
 
-SLEEP_TABLE
+In sleep the header is off and vvdd is discharged, so the supply current is the leakage of what
+stays on vdd and the sequencer's own share. The sleep bench reads the transistors' current over the
+last whole clock cycle before wake, once it has settled, and adds the sequencer from the kit's
+Liberty, because the co-simulated sequencer draws no current. The sequencer's share is a Liberty
+estimate (``benches/seq_share.py``) of the routed netlist's 43 cells, at the Liberty corner nearest
+each corner (ff_100C_1v95 for ff), with the energy of the OR gate's clk input at 200 MHz.
+
+=========================================  =======  =======  =======  =========
+Share (nA)                                 tt       ss       ff       Budget
+=========================================  =======  =======  =======  =========
+transistors, whole macro (extracted)       73.3     71.2     80.2
+sequencer, leakage (Liberty estimate)      0.10     0.06     287.6
+sequencer, clock input (Liberty estimate)  6.2      5.4      8.4
+total, ``idd_ua``                          79.7     76.7     376.2    4,000
+=========================================  =======  =======  =======  =========
+
+The transistors' share was split by block once, at ff on the schematic before the half column
+was drawn, with each block's vdd pin fed through its own 0 V source in a scratch copy of the
+netlists (integration notes, section "Sleep current"): 256 cells 30.3 nA, the wells of the 64 row
+and column wordline drivers 44.1, the header and its drivers 10.3, the sequencer's output buffers
+4.3, the wells of the phase generator's drivers 2.9 and the output stages of the 32 latches 2.6
+(94.6 nA in all). The sequencer's leakage at ff 105 C is about four fifths of the figure, and the
+whole stays at a fifth of the 2 uA stretch row.
 
 Area
 ----

@@ -75,31 +75,30 @@ copy of the routed design, the report printed ``clk_loads = 2`` and failed.
 Results
 -------
 
-From ``signoff sim signoff/mrf.toml flow`` (the routed netlist with its extracted parasitics, the kit's
-Liberty at each corner):
+From the ``flow`` bench in the CI run recorded in the README (``signoff run signoff/mrf.toml``,
+after the sequencer's STOP step was changed to raise rel), the routed netlist with its extracted
+parasitics and the kit's Liberty at each corner:
 
 =====================  ========  ===================================================
-Figure                 Value     Worst path
+Figure                 Value     Note
 =====================  ========  ===================================================
-route_violations       0         after the fourth pass of the detailed router
+route_violations       0
 clk_loads              1         pin A of an or2_2
-slow_setup_ns          0.058     sleep through a hold-repair delay into rel's D
-slow_hold_ns           0.204
+slow_setup_ns          0.100
+slow_hold_ns           0.209
 fast_setup_ns          0.314
-fast_hold_ns           0.065     the gating hold of the OR gate
-gate_setup_ns          0.102     sleep through the AND gate, against the falling edge
-gate_hold_ns           0.065     the same, against the rising edge
+fast_hold_ns           0.053
+gate_setup_ns          0.100     sleep through the AND gate, against the falling edge
+gate_hold_ns           0.066     the same, against the rising edge
 =====================  ========  ===================================================
 
 The setup and hold figures of each corner include the gating, recovery and removal checks and the
-output ports. run reaches its pin with 0.24 ns to spare at the slow corner. The bench took 2.8 CPU
-minutes in ``make flow`` (154 s user and 13 s system, 129 s wall, ``/usr/bin/time`` around
-``signoff sim``), of which the stock flow took 2.7. An earlier run through ``signoff sim`` (2.5 CPU
-minutes) and two runs of ``flow/run.sh`` alone gave the same figures and the same cell list.
+output ports. The stock flow took 3.2 CPU minutes of that run (174.5 s user, 15.7 s system). Before
+the STOP change, ``make flow`` gave a worst slow setup of 0.058 ns (sleep through a hold-repair
+delay into rel's D) in 2.8 CPU minutes, and three more runs gave the same figures and cell list.
 
-The routed sequencer has 46 cells: ten flip-flops, the OR2 at the clock root, three dlygate4sd3 added
-by hold repair (one on sleep, two on rst_n), a buf_4 between the dis register and its pin, and 31
-gates of logic. The delay on sleep (1.58 ns at the slow corner) sets the worst setup slack.
+The routed sequencer has 43 cells: ten flip-flops, the OR2 at the clock root, three dlygate4sd3
+added by hold repair, two buf_4 ahead of output pins and 27 gates of logic.
 
 Sleep share
 -----------
@@ -110,20 +109,18 @@ every cell at the kit corner nearest the bench's corner, and adds the internal e
 clock input, which alone still toggles in sleep, at 200 MHz. It fails on a missing or unreadable list.
 The share was taken before from a Yosys synthesis of its own.
 
-==========================  ==========  ==========  ==========
-``seq_ua`` (Liberty)        tt          ss          ff
-==========================  ==========  ==========  ==========
-Yosys synthesis, 33 cells   0.0063      0.0049      0.269
-Routed netlist, 46 cells    0.0063      0.0055      0.303
-==========================  ==========  ==========  ==========
+==============================  ==========  ==========  ==========
+``seq_ua`` (Liberty)            tt          ss          ff
+==============================  ==========  ==========  ==========
+Yosys synthesis, 33 cells       0.0063      0.0049      0.269
+routed netlist, 46 cells        0.0063      0.0055      0.303
+routed, after the STOP change   0.0063      0.0055      0.296
+==============================  ==========  ==========  ==========
 
-At ff (``sky130_fd_sc_hd__ff_100C_1v95``) the routed cells leak 294.7 nA and the clock input takes
-8.4 nA, against 258.5 and 10.3 nA before, within the 0.5 uA share. The figures come from
-``python3 benches/seq_share.py`` with SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP set to each
-corner. The whole-macro sleep bench was not rerun, so the ff sleep current of the last CI run
-(0.349 uA, "mrf: 16 x 16 dependency-matrix register file on sky130A", section "Results") still
-carries the old share. With the new one it would read about 0.383 uA, which is arithmetic, not a
-simulation.
+At ff (``sky130_fd_sc_hd__ff_100C_1v95``) the 43 routed cells leak 287.6 nA and the clock input takes
+8.4 nA, within the 0.5 uA share. The figures come from ``python3 benches/seq_share.py`` with
+SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP set to each corner, and the sleep bench of the same CI
+run adds the same figures.
 
 Failures met
 ------------
@@ -159,8 +156,8 @@ Open points
 
 * The slow corner is the kit's 1.60 V view, 0.1 V below the macro's lowest supply, so the setup
   figures are pessimistic. No ss view at 1.7 V exists to check how far.
-* The sleep window (0.1 to 2.0 ns after the rising edge) is narrower than the pin table's rule and
-  belongs in the datasheet.
+* The sleep window (0.1 to 2.0 ns after the rising edge) is narrower than the pin table's rule. The
+  datasheet gives the window.
 * run's due time at the pin assumes the two kit buffers ahead of the run latches cancel. No
   transistor bench checks that edge at ss.
 * The flow's GDS is not checked by DRC or LVS here. The stock ``make lvs`` fails as installed.

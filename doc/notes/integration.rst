@@ -243,6 +243,11 @@ sleep, ff and tt            16.5 min  8.3 min each
 wtr, ss, four runs          9.2 min   nominal and three mismatch samples, 2.3 min each
 wtr, tt and ff              4.3 min
 signoff/halfcol.toml        3.0 min   the whole run: DRC, LVS, extraction, wtr at ss, faults
+sleep, tt                   8.2 min   for the datasheet's wake-up curve (``make curves``)
+model, tt                   2.4 min   block benches and the wtr deck, as the bench prints them
+model, ss                   2.7 min   the same; each F2 run at ss costs as much
+flow                        3.2 min   the stock flow alone, from its own ``/usr/bin/time``
+seq                         2.3 min   ``verif/run.sh seq`` alone, 136 s
 ==========================  ========  =======================================================
 
 Each whole-macro run stays within the 35 CPU minutes allowed, the pattern at ss with the most.
@@ -262,6 +267,9 @@ half column drawn, before the repairs  204.7 min    not reached   58 min, -j 4; 
                                                                   margin and F1 failed
 half column drawn, repairs made        140.7 min    2.5 min       65 min on 8 cores, -j 3; the
                                                                   verdicts OPEN and PASS
+model, sequencer bench and flow        158.3 min    3.1 min       70 min on 8 cores, -j 3; the
+                                                                  verdicts OPEN (F2's write-to-read
+                                                                  miss) and PASS
 =====================================  ===========  ============  ============================
 
 Open points

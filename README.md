@@ -38,8 +38,8 @@ wake-up.
 | wd_a, wd_b | in | 16 + 16 | vdd | row write data |
 | re_a, re_b | in | 16 + 16 | vdd | row read enables |
 | rd_a, rd_b | out | 16 + 16 | vdd | column read data, 1 when an enabled row holds or is being written with 1 |
-| sleep | in | 1 | vdd | power-down request, sampled by the rising edge of clk, changing only while clk is high |
-| rst_n | in | 1 | vdd | sequencer reset, asserted asynchronously, leaves the macro asleep |
+| sleep | in | 1 | vdd | power-down request, sampled by the rising edge of clk, changing only while clk is high (timed 0.1 to 2.0 ns after the rising edge) |
+| rst_n | in | 1 | vdd | sequencer reset, asserted asynchronously, released 0.1 to 2.0 ns after a rising edge of clk, leaves the macro asleep |
 | ready | out | 1 | vdd | high while awake with outputs valid |
 | vdd, vss | supply | | | 1.7 V to 1.9 V, -40 C to 105 C |
 
@@ -74,7 +74,7 @@ Figures of the macro, from `signoff run signoff/mrf.toml` in that CI run:
 | Hold SNM, worst of 100 mismatch samples, 1.7 V 105 C (mV) | at least 200 | 624.3 | | | met |
 | Setup margin inside the macro (ps) | at least 100 at ss and ff | 189.7 | 310.9 | 119.8 | met |
 | vvdd drop during the pattern (mV) | at most 85 at ss | 75.9 | 64.7 | 83.9 | met |
-| Power-down current, data retained (uA) | at most 4 at ff, stretch 2 | 0.080 | 0.076 | 0.349 | met, stretch met |
+| Power-down current, data retained (uA) | at most 4 at ff, stretch 2 | 0.080 | 0.077 | 0.376 | met, stretch met |
 | Power-down current settled, last cycle against the one before (%) | at most 5 | 1.1 | 0.99 | 0.25 | met |
 | Bits lost over power-down and wake-up | 0 at ff | 0 | 0 | 0 | met |
 | rd held until rel falls after sleep (bits) | 0 | 0 | 0 | 0 | met |
@@ -86,13 +86,34 @@ Figures of the macro, from `signoff run signoff/mrf.toml` in that CI run:
 | Column reads and clear, 3 mismatch samples (bits) | 0 at ss | | 0 | | met |
 | Bitline droop, worst of 3 mismatch samples (mV) | at most 150 at ff | | | 1.66 | met |
 | Bitline dip, worst of 3 mismatch samples (mV) | at most 150 at ff | | | 60.7 | met |
-| Model write-to-read against transistors | 15 % at tt | | | | **open**, no model yet |
-| Sequencer bench, reset test, flow | | | | | **open**, not built yet |
+| Model write-to-read against transistors (%) | at most 15 at tt | 9.69 | 10.44 | | met |
+| Model write-to-read, stages summed (ns) | at most 2.0 at ss | 1.129 | 1.562 | | met |
+| Model read wordline to half bitline, bypass (ns) | at most 0.35 at ss | 0.227 | 0.273 | | met |
+| Sequencer bench around the model, failures | 0 | 0 | | | met |
+| Sequencer outputs unknown after reset | 0 | 0 | | | met |
+| Sequencer routed with the stock flow, violations | 0 | 0 | | | met |
+| Sequencer setup / hold slack, slow Liberty corner, 5 % derate (ns) | at least 0 | 0.100 / 0.209 | | | met |
+| Sequencer setup / hold slack, fast Liberty corner (ns) | at least 0 | 0.314 / 0.053 | | | met |
+| Clock-gating setup / hold at the root OR gate (ns) | at least 0 | 0.100 / 0.066 | | | met |
+| Inputs that the clk pin drives in the routed sequencer | exactly 1 | 1 | | | met |
 
 Only the limit's corner is judged where one is named; the other corners are printed by the same
-benches. The planted fault F1 (read selects exchanged in the cell) fails the column reads at ss,
-and with F1 and F3 (the keeper gate of the drawn half column on the wrong net) lvs of the half
-column fails, as they should.
+benches. The model's figures at tt and ss come from its characterisation bench; its write-to-read is
+summed from block benches and compared with the whole-column wtr deck at the same corner. The
+sequencer's rows are logic and Liberty results: the sequencer bench runs 100,000 cycles of random
+traffic around the model at its default tt delays, and the flow times the routed netlist at the
+kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty. The sleep current at ff adds the sequencer's 0.296 uA,
+a Liberty estimate of the routed cells, to the transistors' 0.080 uA.
+
+`signoff run signoff/mrf.toml` ends in `SIGNOFF OPEN`: every row is met, and the one open item is a
+planted fault that one of its rows does not catch. The planted faults:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| F1 | wwl_a and wwl_a_n exchanged on the read-stack selects of mrf_cell | column reads at ss (`column_function`), and lvs of the half column |
+| F2 | the keeper of mrf_pch at minimum length | the model's bitline stage at ss (0.366 ns against 0.35); **not** the model's write-to-read at ss (1.727 ns against 2.0), listed in `signoff/pending` |
+| F3 | the keeper gate of the drawn half column on the wrong net | lvs of the half column |
+| F4 | segments 2 and 3 of the header turned on a step late, so run rises before they conduct | the sequencer bench (`sequencer_bench`) |
 
 The drawn half column, from `signoff run signoff/halfcol.toml` in the same CI run:
 
@@ -116,9 +137,12 @@ Outside CI, on the same netlists and the extracted half column:
   a largest wake step of 8.29 mA.
 
 The corner notes (`doc/notes/corners.rst`) hold the tables, and the design notes the figures
-before the half column was drawn. The CI run took 65 minutes on 8 cores with three simulations at
-once; its simulations took 140.7 CPU minutes for `signoff/mrf.toml` (the pattern at ss, the
-longest run, about 29) and 2.5 for `signoff/halfcol.toml`, within the 180 CPU minutes allowed.
+before the half column was drawn. The datasheet (`doc/datasheet.rst`) gathers these figures with
+the curves, the timing and the use of the model. The CI run took 70 minutes on 8 cores with three
+simulations at once; its simulations took 158.3 CPU minutes for `signoff/mrf.toml` (the pattern at
+ss, the longest run, about 29; the model bench about 2.5 a corner, the flow 3.2, the sequencer
+bench about 2.3) and 3.1 for `signoff/halfcol.toml`, 161.4 in all, within the 180 CPU minutes
+allowed.
 
 ## Using it
 
