@@ -132,7 +132,10 @@ the model's write-to-read came out 1.727 ns, still under the 2.0 ns row (the wtr
 drawn half keeps its own keeper, read 1.764 ns). The bitline still falls all the way. The keeper
 fights only until the sense inverter flips, and the stack is strong enough to pass that point
 even against a minimum-length keeper, so the fault costs 0.17 ns and is not caught by
-``model_write_to_read``. It stays listed as open. In a further scratch copy at ss with the keeper
+``model_write_to_read``, which stays listed as a miss in ``signoff/pending``. The bitline stage
+is held to its 0.35 ns share of the write-to-read budget at ss by ``model_bitline_stage`` (0.273
+ns without the fault), and the same patch fails that row. Both are [[fault]] entries of
+``signoff/mrf.toml``, and CI judged them so. In a further scratch copy at ss with the keeper
 at L 0.15 and twice its width (0.84 um), the bypass stack no longer pulled the bitline through
 half the supply, and the bench stopped with that error.
 
