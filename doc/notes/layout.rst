@@ -306,6 +306,10 @@ Open items
 
 * The droop, pattern and sleep decks set initial conditions inside the half column by the
   extracted names of its nets, so they no longer run with ``--schematic``. The wtr deck sets none
-  there.
+  there, yet ``signoff sim signoff/mrf.toml wtr --schematic`` stopped ngspice with "too few
+  nodes" on the half column's instance (and ``signoff/halfcol.toml`` with too few parameters for
+  ``mrf_col``). The schematic figure of the datasheet therefore comes from
+  ``sweeps/schematic.toml``, which lists only the leaf cells, so the deck's own include of
+  ``netlist/mrf_halfcol.spice`` stands: 1.374 ns at ss against 1.744 ns extracted.
 * The bottom half of each column is still simulated from the schematic cells, with the wire
   loads of the drawn half. It is to be drawn as the mirror image of mrf_halfcol.
