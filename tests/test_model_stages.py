@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import characterise  # noqa: E402
 import stages  # noqa: E402
+from synthetic import write_raw  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 VDD = 1.8
@@ -16,37 +17,55 @@ VDD = 1.8
 # EDGES OF A KNOWN DELAY
 # a rises through 0.9 V at 1.05 ns, b at 1.30 ns, c falls through it at 0.65 ns
 
-def test_known_delay():
-    vectors = stages.load(CASES / "edges.raw")
+EDGES = {
+    "time": np.array([0.0, 0.6, 0.7, 1.0, 1.1, 1.25, 1.35, 3.0]) * 1e-9,
+    "v(a)": np.array([0.0, 0.0, 0.0, 0.0, VDD, VDD, VDD, VDD]),
+    "v(b)": np.array([0.0, 0.0, 0.0, 0.0, 0.0, 0.0, VDD, VDD]),
+    "v(c)": np.array([VDD, VDD, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]),
+}
+
+
+@pytest.fixture
+def edges(tmp_path):
+    path = tmp_path / "edges.raw"
+    write_raw(path, EDGES, binary=False)
+    return path
+
+
+def test_known_delay(edges):
+    vectors = stages.load(edges)
     assert stages.delay_ns(vectors, "a", "b", VDD, True, True) == pytest.approx(0.25, abs=1e-3)
 
 
-def test_delay_sign_follows_the_edge_order():
-    vectors = stages.load(CASES / "edges.raw")
+def test_delay_sign_follows_the_edge_order(edges):
+    vectors = stages.load(edges)
     assert stages.delay_ns(vectors, "b", "a", VDD, True, True) == pytest.approx(-0.25, abs=1e-3)
     assert stages.delay_ns(vectors, "a", "c", VDD, True, False) == pytest.approx(-0.40, abs=1e-3)
     assert stages.delay_ns(vectors, "c", "a", VDD, False, True) == pytest.approx(0.40, abs=1e-3)
 
 
-def test_wrong_edge_fails():
-    vectors = stages.load(CASES / "edges.raw")
+def test_wrong_edge_fails(edges):
+    vectors = stages.load(edges)
     with pytest.raises(stages.StageError):
         stages.delay_ns(vectors, "a", "c", VDD, True, True)
     with pytest.raises(stages.StageError):
         stages.delay_ns(vectors, "a", "b", VDD, True, True, after_ns=2.0)
 
 
-def test_transition_of_a_ramp():
-    vectors = stages.load(CASES / "edges.raw")
+def test_transition_of_a_ramp(edges):
+    vectors = stages.load(edges)
     assert stages.transition_ns(vectors, "a", VDD, True) == pytest.approx(0.10, abs=1e-3)
     assert stages.transition_ns(vectors, "c", VDD, False) == pytest.approx(0.10, abs=1e-3)
 
 
-def test_missing_or_garbled_raw_fails():
+def test_missing_or_garbled_raw_fails(edges, tmp_path):
     with pytest.raises(stages.StageError):
-        stages.load(CASES / "missing.raw")
+        stages.load(tmp_path / "missing.raw")
+    text = edges.read_text().splitlines()
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text("\n".join(text[:-6] + ["garbage"]) + "\n")
     with pytest.raises(stages.StageError):
-        stages.load(CASES / "garbled.raw")
+        stages.load(garbled)
 
 
 # READ STACK
