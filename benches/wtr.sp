@@ -11,10 +11,11 @@
 * PARAMETERS
 .param tclk_ns=5.0
 .param tstart_ns=2.5      $ first rising clk edge
-.param tlaunch_ns=0.2     $ pins change this long after their clock edge
+.param tlaunch_ns=0.2     $ latest pin change after its clock edge, every cycle but 1
+.param tearly_ns=0.0      $ earliest pin change, cycle 1
 .param tedge_ns=0.08
 .param rsource=100
-.param cload_rd=10f
+.param cload_rd=10f       $ pin load; mrf_col carries the route to the macro edge
 .param cwire_wd=46.2f     $ the other 15 columns at 3.08 fF, from the extracted half column
 .param cwire_wd_n=35.4f   $ at 2.36 fF
 .param cwire_rwl=46.7f    $ at 3.11 fF
@@ -27,6 +28,8 @@
 .func tk(k) {(tstart_ns + k*tclk_ns)*1e-9}
 .func ton(k) {tk(k) + (tlaunch_ns - tedge_ns/2)*1e-9}
 .func toff(k) {tk(k) + (tlaunch_ns + tedge_ns/2)*1e-9}
+.func tone(k) {tk(k) + (tearly_ns - tedge_ns/2)*1e-9}
+.func toffe(k) {tk(k) + (tearly_ns + tedge_ns/2)*1e-9}
 .csparam vhalf={vdd/2}
 .csparam vlow={0.1*vdd}
 .csparam vhigh={0.9*vdd}
@@ -40,7 +43,13 @@
 .csparam tend4={tk(4)+tclk_ns*0.5e-9}
 .csparam tcycle5={tk(5)}
 .csparam tend5={tk(5)+tclk_ns*0.5e-9}
-.csparam tstop={tk(5)+(tclk_ns*0.5+0.1)*1e-9}
+.csparam tcycle6={tk(6)}
+.csparam tend6={tk(6)+tclk_ns*0.5e-9}
+* The measures open a quarter cycle before their clock edge, so a pin that changes with the
+* edge is seen.
+.csparam topen1={tk(1)-tclk_ns*0.25e-9}
+.csparam topen6={tk(6)-tclk_ns*0.25e-9}
+.csparam tstop={tk(6)+(tclk_ns*0.5+0.1)*1e-9}
 
 * SOURCES
 
@@ -65,23 +74,29 @@ vclk clk_source 0 pwl(0 0
 + {tk(5)-tedge_ns*0.5e-9} 0 {tk(5)+tedge_ns*0.5e-9} {vdd}
 + {tk(5)+(tclk_ns-tedge_ns)*0.5e-9} {vdd} {tk(5)+(tclk_ns+tedge_ns)*0.5e-9} 0
 + {tk(6)-tedge_ns*0.5e-9} 0 {tk(6)+tedge_ns*0.5e-9} {vdd}
++ {tk(6)+(tclk_ns-tedge_ns)*0.5e-9} {vdd} {tk(6)+(tclk_ns+tedge_ns)*0.5e-9} 0
 + )
 rclk clk_source clk_pin {rsource}
 
 * pins
 * Row 3 lies on the drawn half column's own bitline (bl_top of the latch), row 11 on the other
 * half's (bl_bot). Cycle 0 clears the column. Cycle 1 writes a 1 into rows 3 and 11 while
-* reading row 3, cycle 2 reads row 3's stored 1, cycle 3 row 11's, cycle 4 clears both
-* while reading row 3, and cycle 5 reads the stored 0 of both rows at once.
-vwe we_source 0 pwl(0 0 {ton(0)} 0 {toff(0)} {vdd} {ton(2)} {vdd} {toff(2)} 0 {ton(4)} 0 {toff(4)} {vdd} {ton(5)} {vdd} {toff(5)} 0)
+* reading row 3, with its pins changing at the clock edge, the earliest time that they may,
+* because rd is timed by the clock and the figure from the data is then longest. Cycle 2 reads
+* row 3's stored 1, cycle 3 row 11's, cycle 4 clears both while reading row 3, and cycle 5 reads
+* the stored 0 of both rows at once. Cycle 6 writes a 1 into row 3 again while reading it, with
+* the pins at their latest, which leaves the least time for the data to settle.
+vwe we_source 0 pwl(0 0 {ton(0)} 0 {toff(0)} {vdd} {ton(2)} {vdd} {toff(2)} 0 {ton(4)} 0 {toff(4)} {vdd}
++ {ton(5)} {vdd} {toff(5)} 0 {ton(6)} 0 {toff(6)} {vdd})
 rwe we_source we_pin {rsource}
-vwd wd_source 0 pwl(0 0 {ton(1)} 0 {toff(1)} {vdd} {ton(2)} {vdd} {toff(2)} 0)
+vwd wd_source 0 pwl(0 0 {tone(1)} 0 {toffe(1)} {vdd} {ton(2)} {vdd} {toff(2)} 0 {ton(6)} 0 {toff(6)} {vdd})
 rwd wd_source wd_pin {rsource}
-vwd11 wd11_source 0 pwl(0 0 {ton(1)} 0 {toff(1)} {vdd} {ton(2)} {vdd} {toff(2)} 0)
+vwd11 wd11_source 0 pwl(0 0 {tone(1)} 0 {toffe(1)} {vdd} {ton(2)} {vdd} {toff(2)} 0)
 rwd11 wd11_source wd11_pin {rsource}
-vre re_source 0 pwl(0 0 {ton(1)} 0 {toff(1)} {vdd} {ton(3)} {vdd} {toff(3)} 0 {ton(4)} 0 {toff(4)} {vdd})
+vre re_source 0 pwl(0 0 {tone(1)} 0 {toffe(1)} {vdd} {ton(3)} {vdd} {toff(3)} 0 {ton(4)} 0 {toff(4)} {vdd})
 rre re_source re_pin {rsource}
-vre11 re11_source 0 pwl(0 0 {ton(3)} 0 {toff(3)} {vdd} {ton(4)} {vdd} {toff(4)} 0 {ton(5)} 0 {toff(5)} {vdd})
+vre11 re11_source 0 pwl(0 0 {ton(3)} 0 {toff(3)} {vdd} {ton(4)} {vdd} {toff(4)} 0 {ton(5)} 0 {toff(5)} {vdd}
++ {ton(6)} {vdd} {toff(6)} 0)
 rre11 re11_source re11_pin {rsource}
 vidle idle_source 0 0
 ridle idle_source idle_pin {rsource}
@@ -230,8 +245,10 @@ xrowcell15 wwl_other wwl_other_n wd_a3 wd_a_n3 rwl_a3 vvdd vss vvdd vss vvdd vss
 tran 5p $&tstop 0 10p
 set filetype=binary
 write wtr.raw
-* write to read, cycle 1
-meas tran t_write_read trig v(wd_pin) val=$&vhalf rise=1 td=$&tcycle1 targ v(rd_a) val=$&vhalf rise=1 td=$&tcycle1
+* write to read, cycle 1 from the earliest data and cycle 6 from the latest
+meas tran t_write_read trig v(wd_pin) val=$&vhalf rise=1 td=$&topen1 targ v(rd_a) val=$&vhalf rise=1 td=$&topen1
+meas tran t_clk_rd trig v(clk_pin) val=$&vhalf rise=1 td=$&topen1 targ v(rd_a) val=$&vhalf rise=1 td=$&topen1
+meas tran t_write_read_late trig v(wd_pin) val=$&vhalf rise=1 td=$&topen6 targ v(rd_a) val=$&vhalf rise=1 td=$&topen6
 
 * rd at the end of each read phase
 meas tran rd_cycle1 find v(rd_a) at=$&tend1
@@ -239,8 +256,9 @@ meas tran rd_cycle2 find v(rd_a) at=$&tend2
 meas tran rd_cycle3 find v(rd_a) at=$&tend3
 meas tran rd_cycle4 find v(rd_a) at=$&tend4
 meas tran rd_cycle5 find v(rd_a) at=$&tend5
+meas tran rd_cycle6 find v(rd_a) at=$&tend6
 
-* setup inside the macro: earliest wordline against the latest settled input, cycles 1 to 5;
+* setup inside the macro: earliest wordline against the latest settled input, cycles 1 to 6;
 * we stays high from cycle 0 into cycle 1, so its edges are timed in cycles 2, 4 and 5
 meas tran t_rwl_cycle1 when v(rwl_a3)=$&vhalf rise=1 td=$&tcycle1
 meas tran t_wwl_cycle1 when v(wwl_a)=$&vhalf rise=1 td=$&tcycle1
@@ -265,13 +283,22 @@ meas tran t_rwl11_cycle5 when v(rwl_a11)=$&vhalf rise=1 td=$&tcycle5
 meas tran t_wwl_a_n_cycle5 when v(wwl_a_n)=$&vhigh rise=1 td=$&tcycle5
 meas tran t_we_en_cycle5 when v(we_en)=$&vlow fall=1 td=$&tcycle5
 meas tran t_re_in_cycle5 when v(xrow11.re_in)=$&vhigh rise=1 td=$&tcycle5
+meas tran t_rwl_cycle6 when v(rwl_a3)=$&vhalf rise=1 td=$&tcycle6
+meas tran t_wwl_cycle6 when v(wwl_a)=$&vhalf rise=1 td=$&tcycle6
+meas tran t_wd_cycle6 when v(wd_a3)=$&vhigh rise=1 td=$&tcycle6
+meas tran t_wd_n_cycle6 when v(wd_a_n3)=$&vlow fall=1 td=$&tcycle6
+meas tran t_wwl_a_n_cycle6 when v(wwl_a_n)=$&vlow fall=1 td=$&tcycle6
+meas tran t_we_en_cycle6 when v(we_en)=$&vhigh rise=1 td=$&tcycle6
+meas tran t_re_off_cycle6 when v(xrow11.re_in)=$&vlow fall=1 td=$&tcycle6
 
 * sag of the data line that sources the flipping current, whole row written in cycles 1 and 4
 meas tran wd_min_cycle1 min v(wd_a3) from=$&t_wd_cycle1 to=$&tend1
 meas tran wd_n_min_cycle4 min v(wd_a_n3) from=$&tcycle4 to=$&tend4
 
 let delay_ns = t_write_read*1e9
-let errors = (rd_cycle1 lt vhalf) + (rd_cycle2 lt vhalf) + (rd_cycle3 lt vhalf) + (rd_cycle4 gt vhalf) + (rd_cycle5 gt vhalf)
+let clk_to_rd_ns = t_clk_rd*1e9
+let delay_late_ns = t_write_read_late*1e9
+let errors = (rd_cycle1 lt vhalf) + (rd_cycle2 lt vhalf) + (rd_cycle3 lt vhalf) + (rd_cycle4 gt vhalf) + (rd_cycle5 gt vhalf) + (rd_cycle6 lt vhalf)
 compose wordline1 values $&t_rwl_cycle1 $&t_wwl_cycle1
 compose settled1 values $&t_wd_cycle1 $&t_wd_n_cycle1 $&t_re_in_cycle1
 compose wordline2 values $&t_rwl_cycle2
@@ -282,20 +309,25 @@ compose wordline4 values $&t_rwl_cycle4 $&t_wwl_cycle4
 compose settled4 values $&t_wwl_a_n_cycle4 $&t_we_en_cycle4 $&t_re_in_cycle4
 compose wordline5 values $&t_rwl_cycle5 $&t_rwl11_cycle5
 compose settled5 values $&t_wwl_a_n_cycle5 $&t_we_en_cycle5 $&t_re_in_cycle5
+compose wordline6 values $&t_rwl_cycle6 $&t_wwl_cycle6
+compose settled6 values $&t_wd_cycle6 $&t_wd_n_cycle6 $&t_wwl_a_n_cycle6 $&t_we_en_cycle6 $&t_re_off_cycle6
 let margin1 = vecmin(wordline1) - vecmax(settled1)
 let margin2 = vecmin(wordline2) - vecmax(settled2)
 let margin3 = vecmin(wordline3) - vecmax(settled3)
 let margin4 = vecmin(wordline4) - vecmax(settled4)
 let margin5 = vecmin(wordline5) - vecmax(settled5)
-compose margin values $&margin1 $&margin2 $&margin3 $&margin4 $&margin5
+let margin6 = vecmin(wordline6) - vecmax(settled6)
+compose margin values $&margin1 $&margin2 $&margin3 $&margin4 $&margin5 $&margin6
 let setup_ps = vecmin(margin)*1e12
 echo "delay_ns = $&delay_ns"
+echo "clk_to_rd_ns = $&clk_to_rd_ns"
+echo "delay_late_ns = $&delay_late_ns"
 echo "errors = $&errors"
 echo "setup_ps = $&setup_ps"
 let wd_sag_pct = 100*(1 - (wd_min_cycle1 + wd_n_min_cycle4 - abs(wd_min_cycle1 - wd_n_min_cycle4))/2/(2*vhalf))
 echo "wd_sag_pct = $&wd_sag_pct"
 
-* header drop, cycles 1 to 5
+* header drop, cycles 1 to 6
 meas tran vvdd_min min v(vvdd) from=$&tcycle1 to=$&tstop
 let vvdd_drop_mv = (2*vhalf - vvdd_min)*1e3
 echo "vvdd_drop_mv = $&vvdd_drop_mv"

@@ -39,4 +39,10 @@ cwwl_a wwl_a vss 20.5f
 cwwl_a_n wwl_a_n vss 12.9f
 cwwl_b wwl_b vss 20.5f
 cwwl_b_n wwl_b_n vss 12.9f
+
+* RD ROUTE
+* rd leaves the drawn half column at its bottom edge and runs on met2 past the other 8 cells and
+* the periphery to the macro edge, about the run of a half bitline, whose extracted wiring is 11.2 fF
+crd_a rd_a vss 11.2f
+crd_b rd_b vss 11.2f
 .ends
