@@ -10,6 +10,7 @@ set cell_height 4.65
 set periphery_height 14.95
 set column_top [expr {$periphery_height + 8 * $cell_height}]
 set edge 4.1
+set vvdd_low_line 4.2
 
 # cell rows, from the cell's bottom rail
 set foot_y 0.95
@@ -63,6 +64,12 @@ proc via2 {x y} {
     rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
 # met2 stub from a pad to a met3 line, as wide as the vias where they nearly meet
 proc drop {x y line_y} {
     via1 $x $y
@@ -104,6 +111,7 @@ proc device {kind w l x y pads {gate_to_pad ""}} {
             n {set generator sky130_fd_pr__nfet_01v8; set gate nfet}
             p {set generator sky130_fd_pr__pfet_01v8; set gate pfet}
             h {set generator sky130_fd_pr__pfet_01v8_hvt; set gate pfethvt}
+            l {set generator sky130_fd_pr__pfet_01v8_lvt; set gate pfetlvt}
         }
         load $name -quiet
         set p [sky130::${generator}_defaults]
@@ -305,12 +313,12 @@ proc rail {y} {
 # the edge that meets the other half column. Each latch's set inputs sit side by side on
 # shared poly pads, bl_top at |x| 0.94 and bl_bot at 1.48, with the same via stack on each.
 proc periphery_port {s port} {
-    global periphery_height
+    global periphery_height vvdd_low_line
     set X [list apply {{s v} {expr {$s * $v}}} $s]
     set pch_line [expr {$port eq "a" ? 13.4 : 12.75}]
     set rst_line [expr {$port eq "a" ? 8.2 : 7.55}]
     set x_bar_y 9.99
-    set x_lane 0.55
+    set x_lane 1.06
 
     # PRECHARGE AND KEEPER
     device n 0.42 0.15 [{*}$X 2.875] 14.3 b
@@ -338,8 +346,8 @@ proc periphery_port {s port} {
     stub [{*}$X 1.355] 12.25 13.07
     mcon [{*}$X 0.76] 12.25
     mcon [{*}$X 1.355] 12.25
-    wire m1 0.29 [{*}$X 0.76] 12.25 [{*}$X 2.51] 12.25
-    via1 [{*}$X 0.94] 12.25
+    wire m1 0.29 [{*}$X 0.62] 12.25 [{*}$X 2.51] 12.25
+    via1 [{*}$X 0.62] 12.25
     via1 [{*}$X 2.51] 12.25
     # sense pfet and keeper sources
     stub [{*}$X 2.65] 11.79 13.07
@@ -351,29 +359,36 @@ proc periphery_port {s port} {
     wire m1 0.29 [{*}$X 2.0] 12.75 [{*}$X 3.2] 12.75
 
     # LATCH CORE
-    foreach {x w y} {0.94 0.84 10.18 1.48 0.84 10.18 2.48 0.42 9.97 3.02 0.42 9.97 3.56 0.42 9.97} {
-        device p $w 0.15 [{*}$X $x] $y b
+    # The lvt set pfets sit side by side on x, each over its clear nfet, bl_top at |x| 0.74
+    # and bl_bot at 1.38. x rises between them on lane 1.06, so each set input takes its via
+    # 0.12 um outward from its pad, one the mirror image of the other.
+    foreach x {0.74 1.38} {
+        device l 1.68 0.35 [{*}$X $x] 10.6 b
     }
-    foreach x {0.94 1.48 2.48 3.02 3.56} {
+    foreach x {2.48 3.02 3.56} {
+        device p 0.42 0.15 [{*}$X $x] 9.97 b
+    }
+    foreach x {0.74 1.38 2.48 3.02 3.56} {
         device n 0.42 0.15 [{*}$X $x] 8.955 t
     }
-    uncontact [{*}$X 1.21] 8.955 0.42
+    uncontact [{*}$X 0.96] 8.955 0.42
+    uncontact [{*}$X 1.16] 8.955 0.42
     uncontact [{*}$X 2.75] 9.97 0.42
 
     # set inputs
-    foreach x {0.94 1.48} {
+    foreach {x via_x} {0.74 0.62 1.38 1.50} {
         mcon [{*}$X $x] 9.44
-        via1 [{*}$X $x] 9.44
+        via1 [{*}$X $via_x] 9.44
     }
     # pull-up contacts to vvdd, x and hold
-    foreach x {0.72 1.70} { stub [{*}$X $x] 10.6 11.79 ; mcon [{*}$X $x] 11.79 }
+    foreach x {0.42 1.70} { stub [{*}$X $x] 11.0 11.79 ; mcon [{*}$X $x] 11.79 }
     stub [{*}$X 3.29] 10.19 11.79
     mcon [{*}$X 3.29] 11.79
     stub [{*}$X 3.78] 10.19 11.33
     mcon [{*}$X 3.78] 11.33
     # x: pull-ups, the feedback gates and the lane to the output stage, on a bar over the
     # p row rather than above it, away from hold and the vvdd stubs
-    mcon [{*}$X 1.21] $x_bar_y
+    mcon [{*}$X 1.06] $x_bar_y
     mcon [{*}$X 2.26] $x_bar_y
     wire m1 0.23 [{*}$X $x_lane] $x_bar_y [{*}$X 3.56] $x_bar_y
     via1 [{*}$X $x_lane] $x_bar_y
@@ -393,50 +408,55 @@ proc periphery_port {s port} {
     mcon [{*}$X 3.02] 9.44
     drop [{*}$X 3.02] 9.44 $rst_line
     # n2
-    mcon [{*}$X 1.70] 8.955
+    mcon [{*}$X 1.60] 8.955
     mcon [{*}$X 2.75] 8.955
-    wire m1 0.29 [{*}$X 1.70] 8.955 [{*}$X 2.75] 8.955
-    # pull-down contacts: x to lane 0.4, vss to the rail of the channel
-    mcon [{*}$X 0.72] 8.955
-    wire m1 0.29 [{*}$X $x_lane] 8.955 [{*}$X 0.72] 8.955
+    wire m1 0.29 [{*}$X 1.60] 8.955 [{*}$X 2.75] 8.955
+    # pull-down contacts: x to its lane, vss to the rail of the channel
+    mcon [{*}$X 0.52] 8.955
+    wire m1 0.29 [{*}$X 0.52] 8.955 [{*}$X $x_lane] 8.955
     via1 [{*}$X $x_lane] 8.955
     foreach x {2.26 3.29} { stub [{*}$X $x] 7.99 8.8 ; mcon [{*}$X $x] 7.99 ; tap p [{*}$X $x] 7.99 }
     wire m2 0.14 [{*}$X $x_lane] 6.375 [{*}$X $x_lane] $x_bar_y
 
     # OUTPUT STAGE
-    foreach x {0.5 1.04 2.04} {
-        device n 0.84 0.15 [{*}$X $x] 7.07 b
+    # The nand stack runs vss, rel, nz, x, z from the centre out, so x lands on its pad from
+    # the lane above and z sits next to the output pair.
+    foreach x {0.5 1.04} {
+        device n 1.26 0.15 [{*}$X $x] 7.28 b
     }
+    device n 0.84 0.15 [{*}$X 2.04] 7.07 b
     device h 0.64 0.15 [{*}$X 0.5] 5.735 t
     device h 0.64 0.15 [{*}$X 1.04] 5.735 t
-    device h 2.5 0.15 [{*}$X 2.04] 4.805 t
-    uncontact [{*}$X 0.77] 7.07 0.84
+    device p 2.5 0.15 [{*}$X 2.04] 4.805 t
+    uncontact [{*}$X 0.77] 7.28 1.26
 
     # pull-down contacts: z, vss and rd
-    mcon [{*}$X 0.28] 7.07
-    wire m1 0.23 [{*}$X 0.28] 7.07 [{*}$X 2.04] 7.07
-    foreach x {1.26 1.82} { stub [{*}$X $x] 7.42 7.99 ; mcon [{*}$X $x] 7.99 }
-    tap p [{*}$X 1.26] 7.99
+    mcon [{*}$X 1.26] 7.0
+    wire m1 0.23 [{*}$X 1.26] 7.0 [{*}$X 2.04] 7.0
+    foreach x {0.28 1.82} { stub [{*}$X $x] 7.42 7.99 ; mcon [{*}$X $x] 7.99 }
     stub [{*}$X 2.26] 7.42 7.56
     mcon [{*}$X 2.26] 7.47
     wire m1 0.29 [{*}$X 2.26] 7.47 [{*}$X 2.6] 7.47
     via1 [{*}$X 2.6] 7.47
-    # gates: x from its lane, rel from its line, z from both drains
+    # gates: rel from its line, x from its lane, z from both drains
     mcon [{*}$X 0.5] 6.375
-    via1 [{*}$X $x_lane] 6.375
+    drop [{*}$X 0.5] 6.375 2.76
     mcon [{*}$X 1.04] 6.375
-    drop [{*}$X 1.04] 6.375 2.76
+    via1 [{*}$X $x_lane] 6.375
     mcon [{*}$X 2.04] 6.375
-    wire m1 0.23 [{*}$X 2.04] 5.735 [{*}$X 2.04] 7.07
-    # pull-up contacts: vdd, z and rd
+    wire m1 0.23 [{*}$X 2.04] 5.735 [{*}$X 2.04] 7.0
+    # pull-up contacts: vdd, z, rd and the output pfet's source on the vvdd line
     stub [{*}$X 0.28] 2.3 5.42
-    foreach x {1.26 2.26} { stub [{*}$X $x] 2.3 [expr {$x < 2 ? 5.42 : 3.56}] ; mcon [{*}$X $x] 2.3 }
+    stub [{*}$X 1.26] 2.3 5.42
+    mcon [{*}$X 1.26] 2.3
     mcon [{*}$X 0.77] 5.735
     wire m1 0.23 [{*}$X 0.77] 5.735 [{*}$X 2.04] 5.735
     stub [{*}$X 1.82] 2.76 3.56
     mcon [{*}$X 1.82] 2.76
     wire m1 0.29 [{*}$X 1.82] 2.76 [{*}$X 2.6] 2.76
     via1 [{*}$X 2.6] 2.76
+    mcon [{*}$X 2.26] $vvdd_low_line
+    drop [{*}$X 2.2] $vvdd_low_line $vvdd_low_line
     # rd rises beside z rather than over it, and steps in to its pin at the edge
     wire m2 0.14 [{*}$X 2.6] 0.2 [{*}$X 2.6] 7.47
     wire m2 0.14 [{*}$X 2.02] 0.2 [{*}$X 2.6] 0.2
@@ -444,19 +464,19 @@ proc periphery_port {s port} {
 
     # BITLINES
     # bl_top comes down from the cells at |x| 2.51 to the sense gates and the precharge drains,
-    # and reaches its set input at 0.94. bl_bot rises from the other half column at 1.48.
+    # and reaches its set input at 0.62. bl_bot rises from the other half column at 1.50.
     wire m2 0.14 [{*}$X 2.51] 12.25 [{*}$X 2.51] $periphery_height
-    wire m2 0.14 [{*}$X 0.94] 9.44 [{*}$X 0.94] 12.25
-    wire m2 0.14 [{*}$X 1.48] -0.15 [{*}$X 1.48] 9.44
+    wire m2 0.14 [{*}$X 0.62] 9.44 [{*}$X 0.62] 12.25
+    wire m2 0.14 [{*}$X 1.50] -0.15 [{*}$X 1.50] 9.44
 
-    pin bl_${port}_bot m2 [{*}$X 1.41] -0.15 [{*}$X 1.55] 0.1
+    pin bl_${port}_bot m2 [{*}$X 1.43] -0.15 [{*}$X 1.57] 0.1
     pin rd_$port m2 [{*}$X 1.95] -0.15 [{*}$X 2.09] 0.1
     pin pch_${port}_n m3 -3.9 [expr {$pch_line - 0.15}] -3.6 [expr {$pch_line + 0.15}]
     pin rst_$port m3 -3.9 [expr {$rst_line - 0.15}] -3.6 [expr {$rst_line + 0.15}]
 }
 
 proc periphery {} {
-    global edge periphery_height
+    global edge periphery_height vvdd_low_line
     periphery_port -1 a
     periphery_port 1 b
 
@@ -467,26 +487,31 @@ proc periphery {} {
     wire m1 0.23 2.0 12.75 2.0 13.815
 
     # supplies
-    rect li -0.405 11.705 0.405 11.875
+    rect li -0.405 11.705 0.405 11.985
     wire m1 0.29 -3.29 11.79 3.29 11.79
-    tap n 0 11.79
-    mcon 0 11.79
-    foreach x {-0.55 0.55} {
+    tap n 0 11.9
+    mcon 0 11.9
+    foreach x {-1.1 1.1} {
         via1 $x 11.79
         via2 $x 11.79
     }
+    # The output pfets' sources take vvdd from a second line across the output stage, which
+    # a met4 strap on the centre line joins to the first.
+    via3 0 11.79
+    via3 0 $vvdd_low_line
+    wire m4 0.3 0 $vvdd_low_line 0 11.79
     wire m1 0.29 [expr {-$edge}] 7.99 $edge 7.99
     via1 [expr {-$edge}] 7.99
     via1 $edge 7.99
     rect li -0.365 2.215 0.365 2.385
-    wire m1 0.29 -2.26 2.3 2.26 2.3
+    wire m1 0.29 -1.26 2.3 1.26 2.3
     tap n 0 2.3
     mcon 0 2.3
     via1 0 2.3
     wire m2 0.14 0 2.3 0 $periphery_height
 
     # lines across the periphery
-    foreach y {13.4 12.75 11.79 8.2 7.55 2.76} {
+    foreach y [list 13.4 12.75 11.79 8.2 7.55 $vvdd_low_line 2.76] {
         wire m3 0.3 [expr {-$edge}] $y $edge $y
     }
 
