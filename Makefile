@@ -29,7 +29,7 @@ build/rtl/mrf_seq.vvp: rtl/mrf_seq.sv
 
 netlists: $(GENERATED)
 
-layout: build/layout/mrf_halfcol.gds
+layout: build/layout/mrf_halfcol.gds build/layout/mrf_halfcol_x3.gds
 
 # The script exits non-zero on any Tcl error, and the old GDS is removed first, so a failed
 # Magic run stops make instead of leaving a stale layout for sign-off.
@@ -37,6 +37,13 @@ build/layout/mrf_halfcol.gds: layout/mrf_halfcol.tcl
 	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/mrf_halfcol.tcl </dev/null >build/layout/mrf_halfcol.log 2>&1 || { tail -20 build/layout/mrf_halfcol.log; exit 1; }
+	test -s $@
+
+# The array places the half column's GDS as it is. Magic would regenerate the implants of the
+# whole array and close the gaps at the seams, which would hide them from DRC.
+build/layout/mrf_halfcol_x3.gds: build/layout/mrf_halfcol.gds layout/array.py
+	rm -f $@
+	$(KLAYOUT_PYTHON) layout/array.py build/layout/mrf_halfcol.gds $@
 	test -s $@
 
 # The picture is committed; it is redrawn only on request.

@@ -2,6 +2,7 @@ set top mrf_halfcol
 set output build/layout/mrf_halfcol.gds
 set device_count 0
 array set device_origin {}
+array set implant_hints {PSDM {} NSDM {}}
 
 # FLOOR PLAN
 # Port A is drawn at x < 0 and port B is its mirror image. The periphery spans y = 0 to
@@ -75,6 +76,14 @@ proc drop {x y line_y} {
     via1 $x $y
     wire m2 [expr {abs($line_y - $y) < 0.6 ? 0.28 : 0.14}] $x $y $x $line_y
     via2 $x $line_y
+}
+
+# Implant that Magic adds to what it generates, so that implants near the column edge reach
+# it and the seam with the next column leaves no gap
+proc implant {layer x1 y1 x2 y2} {
+    global implant_hints
+    box [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    lappend implant_hints($layer) {*}[box values]
 }
 
 proc tap {kind x y} {
@@ -304,6 +313,9 @@ proc rail {y} {
     foreach x {-3.7 -1.2 1.2 3.7} {
         tap p $x $y
     }
+    foreach s {-1 1} {
+        implant PSDM [expr {$s * 3.7}] [expr {$y - 0.27}] [expr {$s * $edge}] [expr {$y + 0.27}]
+    }
     via1 [expr {-$edge}] $y
     via1 $edge $y
 }
@@ -313,7 +325,7 @@ proc rail {y} {
 # the edge that meets the other half column. Each latch's set inputs sit side by side on
 # shared poly pads, bl_top at |x| 0.94 and bl_bot at 1.48, with the same via stack on each.
 proc periphery_port {s port} {
-    global periphery_height vvdd_low_line
+    global periphery_height vvdd_low_line edge
     set X [list apply {{s v} {expr {$s * $v}}} $s]
     set pch_line [expr {$port eq "a" ? 13.4 : 12.75}]
     set rst_line [expr {$port eq "a" ? 8.2 : 7.55}]
@@ -371,6 +383,8 @@ proc periphery_port {s port} {
     foreach x {0.74 1.38 2.48 3.02 3.56} {
         device n 0.42 0.15 [{*}$X $x] 8.955 t
     }
+    implant PSDM [{*}$X 3.56] 9.635 [{*}$X $edge] 10.305
+    implant NSDM [{*}$X 3.56] 8.62 [{*}$X $edge] 9.29
     uncontact [{*}$X 0.96] 8.955 0.42
     uncontact [{*}$X 1.16] 8.955 0.42
     uncontact [{*}$X 2.75] 9.97 0.42
@@ -534,7 +548,7 @@ proc periphery {} {
 
 # DRAW
 proc draw {} {
-    global top output periphery_height cell_height column_top edge track
+    global top output periphery_height cell_height column_top edge track implant_hints
     global bitline_x wwl_n_x wwl_x
     load $top
 
@@ -578,6 +592,10 @@ proc draw {} {
     pin wwl_b_n m2 [expr {$wwl_n_x - 0.07}] $pin_y [expr {$wwl_n_x + 0.07}] $top_y
     pin vdd m2 -0.07 $pin_y 0.07 $top_y
     pin vss m2 [expr {-$edge - 0.14}] $pin_y [expr {-$edge + 0.14}] $top_y
+
+    foreach layer {PSDM NSDM} {
+        property MASKHINTS_$layer $implant_hints($layer)
+    }
 
     select top cell
     file mkdir [file dirname $output]
