@@ -5,13 +5,18 @@ array set device_origin {}
 array set implant_hints {PSDM {} NSDM {}}
 
 # FLOOR PLAN
-# Port A is drawn at x < 0 and port B is its mirror image. The periphery spans y = 0 to
-# periphery_height, and row 7 of the cells sits directly above it.
+# Port A is drawn at x < 0 and port B is its mirror image. The periphery spans y = bottom_y to
+# periphery_height, and row 7 of the cells sits directly above it. The output well stays 1.27 um
+# clear of the bottom edge, so the other half column may bring its own well up to that edge.
 set cell_height 4.65
 set periphery_height 14.95
 set column_top [expr {$periphery_height + 8 * $cell_height}]
 set edge 4.1
+set bottom_y 2.05
 set vvdd_low_line 4.2
+set rel_line 3.5
+set vdd_tap_y 4.9
+set bl_top_end_y 5.75
 
 # cell rows, from the cell's bottom rail
 set foot_y 0.95
@@ -67,7 +72,7 @@ proc via2 {x y} {
 
 proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
     rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 
@@ -325,7 +330,7 @@ proc rail {y} {
 # the edge that meets the other half column. Each latch's set inputs sit side by side on
 # shared poly pads, bl_top at |x| 0.94 and bl_bot at 1.48, with the same via stack on each.
 proc periphery_port {s port} {
-    global periphery_height vvdd_low_line edge
+    global periphery_height vvdd_low_line rel_line vdd_tap_y bottom_y bl_top_end_y edge
     set X [list apply {{s v} {expr {$s * $v}}} $s]
     set pch_line [expr {$port eq "a" ? 13.4 : 12.75}]
     set rst_line [expr {$port eq "a" ? 8.2 : 7.55}]
@@ -454,43 +459,48 @@ proc periphery_port {s port} {
     via1 [{*}$X 2.6] 7.47
     # gates: rel from its line, x from its lane, z from both drains
     mcon [{*}$X 0.5] 6.375
-    drop [{*}$X 0.5] 6.375 2.76
+    drop [{*}$X 0.5] 6.375 $rel_line
     mcon [{*}$X 1.04] 6.375
     via1 [{*}$X $x_lane] 6.375
     mcon [{*}$X 2.04] 6.375
     wire m1 0.23 [{*}$X 2.04] 5.735 [{*}$X 2.04] 7.0
     # pull-up contacts: vdd, z, rd and the output pfet's source on the vvdd line
-    stub [{*}$X 0.28] 2.3 5.42
-    stub [{*}$X 1.26] 2.3 5.42
-    mcon [{*}$X 1.26] 2.3
+    stub [{*}$X 0.28] $vdd_tap_y 5.42
+    stub [{*}$X 1.26] $vdd_tap_y 5.42
+    mcon [{*}$X 1.26] $vdd_tap_y
     mcon [{*}$X 0.77] 5.735
     wire m1 0.23 [{*}$X 0.77] 5.735 [{*}$X 2.04] 5.735
-    stub [{*}$X 1.82] 2.76 3.56
-    mcon [{*}$X 1.82] 2.76
-    wire m1 0.29 [{*}$X 1.82] 2.76 [{*}$X 2.6] 2.76
-    via1 [{*}$X 2.6] 2.76
+    mcon [{*}$X 1.82] 3.75
+    wire m1 0.29 [{*}$X 1.82] 3.75 [{*}$X 2.6] 3.75
+    via1 [{*}$X 2.6] 3.75
     mcon [{*}$X 2.26] $vvdd_low_line
     drop [{*}$X 2.2] $vvdd_low_line $vvdd_low_line
     # rd rises beside z rather than over it, and steps in to its pin at the edge
-    wire m2 0.14 [{*}$X 2.6] 0.2 [{*}$X 2.6] 7.47
-    wire m2 0.14 [{*}$X 2.02] 0.2 [{*}$X 2.6] 0.2
-    wire m2 0.14 [{*}$X 2.02] -0.15 [{*}$X 2.02] 0.2
+    set rd_jog_y [expr {$bottom_y + 0.35}]
+    wire m2 0.14 [{*}$X 2.6] $rd_jog_y [{*}$X 2.6] 7.47
+    wire m2 0.14 [{*}$X 2.02] $rd_jog_y [{*}$X 2.6] $rd_jog_y
+    wire m2 0.14 [{*}$X 2.02] $bottom_y [{*}$X 2.02] $rd_jog_y
 
     # BITLINES
     # bl_top comes down from the cells at |x| 2.51 to the sense gates and the precharge drains,
     # and reaches its set input at 0.62. bl_bot rises from the other half column at 1.50.
+    # bl_top runs on past its set input into the output stage and ends there, so that from
+    # the precharge drains it carries as much wire as bl_bot does from the bottom edge, and both
+    # set inputs see the same load.
     wire m2 0.14 [{*}$X 2.51] 12.25 [{*}$X 2.51] $periphery_height
-    wire m2 0.14 [{*}$X 0.62] 9.44 [{*}$X 0.62] 12.25
-    wire m2 0.14 [{*}$X 1.50] -0.15 [{*}$X 1.50] 9.44
+    wire m2 0.14 [{*}$X 0.62] 6.75 [{*}$X 0.62] 12.25
+    wire m2 0.14 [{*}$X 0.16] 6.75 [{*}$X 0.62] 6.75
+    wire m2 0.14 [{*}$X 0.16] $bl_top_end_y [{*}$X 0.16] 6.75
+    wire m2 0.14 [{*}$X 1.50] $bottom_y [{*}$X 1.50] 9.44
 
-    pin bl_${port}_bot m2 [{*}$X 1.43] -0.15 [{*}$X 1.57] 0.1
-    pin rd_$port m2 [{*}$X 1.95] -0.15 [{*}$X 2.09] 0.1
+    pin bl_${port}_bot m2 [{*}$X 1.43] $bottom_y [{*}$X 1.57] [expr {$bottom_y + 0.25}]
+    pin rd_$port m2 [{*}$X 1.95] $bottom_y [{*}$X 2.09] [expr {$bottom_y + 0.25}]
     pin pch_${port}_n m3 -3.9 [expr {$pch_line - 0.15}] -3.6 [expr {$pch_line + 0.15}]
     pin rst_$port m3 -3.9 [expr {$rst_line - 0.15}] -3.6 [expr {$rst_line + 0.15}]
 }
 
 proc periphery {} {
-    global edge periphery_height vvdd_low_line
+    global edge periphery_height vvdd_low_line rel_line vdd_tap_y bottom_y
     periphery_port -1 a
     periphery_port 1 b
 
@@ -510,22 +520,34 @@ proc periphery {} {
         via2 $x 11.79
     }
     # The output pfets' sources take vvdd from a second line across the output stage, which
-    # a met4 strap on the centre line joins to the first.
-    via3 0 11.79
-    via3 0 $vvdd_low_line
-    wire m4 0.3 0 $vvdd_low_line 0 11.79
+    # a met4 strap over each port joins to the first.
+    foreach x {-1.1 1.1} {
+        via3 $x 11.79
+        via3 $x $vvdd_low_line
+        wire m4 0.3 $x $vvdd_low_line $x 11.79
+    }
     wire m1 0.29 [expr {-$edge}] 7.99 $edge 7.99
     via1 [expr {-$edge}] 7.99
     via1 $edge 7.99
-    rect li -0.365 2.215 0.365 2.385
-    wire m1 0.29 -1.26 2.3 1.26 2.3
-    tap n 0 2.3
-    mcon 0 2.3
-    via1 0 2.3
-    wire m2 0.14 0 2.3 0 $periphery_height
+    # vdd of the output well rises to the cells on met4, which leaves met2 on the centre line
+    # free for the ends of the two bl_top runs
+    rect li -0.365 [expr {$vdd_tap_y - 0.085}] 0.365 [expr {$vdd_tap_y + 0.085}]
+    wire m1 0.29 -1.26 $vdd_tap_y 1.26 $vdd_tap_y
+    tap n 0 $vdd_tap_y
+    mcon 0 $vdd_tap_y
+    via1 0 $vdd_tap_y
+    via2 0 $vdd_tap_y
+    via3 0 $vdd_tap_y
+    rect m3 -0.4 [expr {$vdd_tap_y - 0.19}] 0.4 [expr {$vdd_tap_y + 0.19}]
+    set vdd_via_y [expr {$periphery_height - 0.45}]
+    wire m4 0.3 0 $vdd_tap_y 0 $vdd_via_y
+    via3 0 $vdd_via_y
+    via2 0 $vdd_via_y
+    rect m3 -0.4 [expr {$vdd_via_y - 0.19}] 0.4 [expr {$vdd_via_y + 0.19}]
+    wire m2 0.14 0 $vdd_via_y 0 $periphery_height
 
     # lines across the periphery
-    foreach y [list 13.4 12.75 11.79 8.2 7.55 $vvdd_low_line 2.76] {
+    foreach y [list 13.4 12.75 11.79 8.2 7.55 $vvdd_low_line $rel_line] {
         wire m3 0.3 [expr {-$edge}] $y $edge $y
     }
 
@@ -536,19 +558,19 @@ proc periphery {} {
         wire m2 0.14 [expr {$s * 1.0}] $jog_y [expr {$s * 1.7}] $jog_y
         wire m2 0.14 [expr {$s * 1.7}] 11.79 [expr {$s * 1.7}] $jog_y
         wire m2 0.14 [expr {$s * 1.7}] 11.79 [expr {$s * 3.4}] 11.79
-        wire m2 0.14 [expr {$s * 3.4}] -0.15 [expr {$s * 3.4}] 11.79
+        wire m2 0.14 [expr {$s * 3.4}] $bottom_y [expr {$s * 3.4}] 11.79
         wire m2 0.14 [expr {$s * 3.68}] $jog_y [expr {$s * 3.68}] $periphery_height
         wire m2 0.14 [expr {$s * 3.68}] $jog_y [expr {$s * 3.7}] $jog_y
-        wire m2 0.14 [expr {$s * 3.7}] -0.15 [expr {$s * 3.7}] $jog_y
+        wire m2 0.14 [expr {$s * 3.7}] $bottom_y [expr {$s * 3.7}] $jog_y
     }
 
     pin vvdd m3 -3.9 11.64 -3.6 11.94
-    pin rel m3 -3.9 2.61 -3.6 2.91
+    pin rel m3 -3.9 [expr {$rel_line - 0.15}] -3.6 [expr {$rel_line + 0.15}]
 }
 
 # DRAW
 proc draw {} {
-    global top output periphery_height cell_height column_top edge track implant_hints
+    global top output periphery_height cell_height column_top edge track implant_hints bottom_y
     global bitline_x wwl_n_x wwl_x
     load $top
 
@@ -564,7 +586,7 @@ proc draw {} {
         wire m2 0.14 [expr {$s * $bitline_x}] $periphery_height [expr {$s * $bitline_x}] $top_y
         wire m2 0.14 [expr {$s * $wwl_n_x}] $periphery_height [expr {$s * $wwl_n_x}] $top_y
         wire m2 0.14 [expr {$s * $wwl_x}] $periphery_height [expr {$s * $wwl_x}] $top_y
-        wire m2 0.28 [expr {$s * $edge}] -0.15 [expr {$s * $edge}] $top_y
+        wire m2 0.28 [expr {$s * $edge}] $bottom_y [expr {$s * $edge}] $top_y
     }
     wire m2 0.14 0 $periphery_height 0 $top_y
     for {set row 0} {$row < 8} {incr row} {
@@ -582,7 +604,6 @@ proc draw {} {
     erase nwell
     rect nwell [expr {-$edge - 0.01}] 9.54 [expr {$edge + 0.01}] 13.715
     rect nwell -2.585 3.32 2.585 6.275
-    rect nwell -0.85 1.92 0.85 3.32
     rect nwell -0.85 [expr {$periphery_height + 0.05}] 0.85 $top_y
 
     set pin_y [expr {$top_y - 0.25}]
