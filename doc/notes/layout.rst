@@ -7,20 +7,30 @@ layout`` writes ``build/layout/mrf_halfcol.gds``, and ``make plot`` redraws
 ``doc/mrf_halfcol_layout.png`` from it. Every generated device is flattened into the top cell, so
 the GDS holds one cell and none of its contents can be taken for a schematic cell of the library.
 
+``make layout`` also writes ``build/layout/mrf_halfcol_x3.gds``, three half columns abutted at the
+column pitch, with ``layout/array.py``. Its schematic is ``netlist/mrf_halfcol_x3.spice``, and
+``signoff/halfcol.toml`` lists it as a cell, so that DRC and LVS judge the seams between columns.
+The lines that run across the column (wd, wd_n and rwl of each port, pch_a_n, pch_b_n, rst_a,
+rst_b, rel, vvdd and vss) join by abutment and keep their names. wwl, wwl_n, bl_bot and rd of each
+port take the column's number (``wwl_a0`` to ``wwl_a2``). vdd runs only along each column, so its
+three pieces are labelled vdd and the cell entry names them as joined by the level above.
+
 Floor plan
 ----------
 
-The column pitch is 8.2 um, and the block measures 8.5 x 52.9 um with the shared vss lines on its
+The column pitch is 8.2 um, and the block measures 8.5 x 50.7 um with the shared vss lines on its
 edges. Port A is drawn left of the centre line and port B is its mirror image, in the cells and in
 the periphery alike.
 
 * The eight cells are stacked at one pitch of 4.65 um, row 0 at the top, each 8.2 x 4.65 um.
-* Below row 7, at the end that meets the other half column, the periphery is 14.95 um tall. From
+* Below row 7, at the end that meets the other half column, the periphery is 12.9 um tall. From
   the cells down it holds the two precharge and keeper groups, the two latch cores and the two
   latch output stages, so the bitlines stop at the top of the periphery and rd starts at its
   bottom.
-* The block is 449.5 um\ :sup:`2`, 56.2 um\ :sup:`2` per bit, of which 38.1 um\ :sup:`2` is the cell
-  itself.
+* The output well ends 1.27 um above the bottom edge, so the other half column can bring its own
+  well up to that edge.
+* The block is 430.8 um\ :sup:`2`, 53.8 um\ :sup:`2` per bit, of which 38.1 um\ :sup:`2` is the cell
+  itself. The three-column array is 24.9 x 50.7 um, 1261.9 um\ :sup:`2`.
 
 ================  =============================================================================
 Layer             What runs on it
@@ -32,13 +42,15 @@ met2              along the column: rbl at \|x\| 2.51 um, wwl_n at 1.0, wwl at 3
                   vss at 4.1 (on the column edge, so a neighbouring column can share it); in each
                   cell the wd stub at 3.32 and short stubs up to met3
 met3              across the column: wd, wd_n and rwl of each port (six tracks a cell), and in the
-                  periphery pch_a_n, pch_b_n, rst_a, rst_b, rel and vvdd
+                  periphery pch_a_n, pch_b_n, rst_a, rst_b, rel and two vvdd lines
+met4              in the periphery only: vdd from the output well to the cells on the centre
+                  line, and a vvdd strap at \|x\| 1.1 that joins the two vvdd lines
 ================  =============================================================================
 
 Just below the cells wwl steps from \|x\| 3.68 to 3.7 um and wwl_n from 1.0 to 1.7 um. wwl_n
 passes the precharge group inside the bitline and steps out to 3.4 um below the bitline's last
 via, so both lines reach the bottom edge at 3.4 and 3.7 um, where the other half column continues
-them. bl_bot enters at the bottom at \|x\| 1.48 um and rd leaves at the bottom at \|x\| 2.02 um. At
+them. bl_bot enters at the bottom at \|x\| 1.50 um and rd leaves at the bottom at \|x\| 2.02 um. At
 the top edge the pins of wwl and wwl_n sit on their cell lines, at \|x\| 3.68 and 1.0 um. Every
 port of the subcircuit is labelled on its metal in the top cell.
 
@@ -88,11 +100,18 @@ Wells and taps
 
 * There are three n-wells. The vdd stripe is 1.7 um wide along the centre of the cells and ends at
   the bottom rail of row 7. The vvdd well is one band across the upper periphery holding the
-  precharge, keeper, sense and latch core pfets of both ports. A second vdd well at the bottom
-  edge holds the hvt output pfets of both latches.
-* Every cell taps its own stretch of the vdd stripe, and each periphery well has a tap. p-taps sit
-  on every vss rail, beside the sense nfets on the bottom rail of row 7, and on the vss track
-  between the latch core and the output stage. Every nfet body is on vss.
+  precharge, keeper, sense and latch core pfets of both ports. A second vdd well near the bottom
+  edge holds the output stages of both latches: the hvt nand pfets and the svt output pfet, whose
+  source is on vvdd while its body stays on vdd.
+* Every cell taps its own stretch of the vdd stripe, and each periphery well has a tap. The tap of
+  the output well sits on the centre line between the two output stages. p-taps sit on every vss
+  rail, beside the sense nfets on the bottom rail of row 7, and on the vss track between the latch
+  core and the output stage. Every nfet body is on vss.
+* Magic generates the implants around each diffusion, and near the column edge they stopped 0.05
+  to 0.07 um short of it, which left a gap under the 0.38 um that psdm.1 and nsdm.1 ask at every
+  seam. The script adds mask hints (``MASKHINTS_PSDM`` and ``MASKHINTS_NSDM``) that carry the
+  implants of the rail taps and of the feedback pair of each latch to the edge. The column is its
+  own mirror image, so the implants on either side of a seam are of one kind and merge.
 * The pfet generator wraps its gate pads in n-well as well. Those wells are erased and replaced by
   the drawn wells, because the n rows that share gate pads with the p rows sit inside that margin.
 
@@ -107,22 +126,82 @@ stubs from the contacts to met1 tracks on either side.
 * bl_top comes down from the cells at \|x\| 2.51 um to the sense gates and to a met1 track that
   collects the precharge and keeper drains, and reaches its set input on its own met2 line at
   0.94 um.
-* Latch core: the two set pfets over the two clear nfets. bl_top drives the pair at \|x\| 0.94 um
-  and bl_bot the pair at 1.48 um, mirrored about the latch's x node, each reaching its shared pad by
-  the same mcon and via1 onto its own met2 line. The hold, reset and feedback pairs follow on the
-  same pads row. x is gathered on a met1 bar laid over the p row and goes down one met2 lane at
-  0.55 um, which picks up the drain of its clear nfet on the way to the output stage.
-* Output stage: the output nfets sit under the latch's vss track, and the x, rel and output pfets
-  below them on vdd. z joins its three contacts right beside the devices, and rd runs down a lane
-  at 2.6 um beside z to its pin at the bottom edge.
+* Latch core: the two lvt set pfets (1.68/0.35 um, one finger each) over the two clear nfets.
+  bl_top drives the pair at \|x\| 0.74 um and bl_bot the pair at 1.38, mirrored about the latch's
+  x node at 1.06. x goes down a met2 lane at 1.06 between the two set inputs, so each input takes
+  its via1 0.12 um outward from its pad, onto its own met2 line (bl_top at 0.62, bl_bot at 1.50).
+  The hold, reset and feedback pairs follow on the same pads row. x is gathered on a met1 bar laid
+  over the p row, and its lane picks up the drain of the clear nfet on the way to the output stage.
+  The set pfets keep the 0.27 um of diffusion spacing to the hold pfet, and every other gate
+  stays the 0.36 um from them that the lvt implant asks.
+* Output stage: the nand stack runs vss, rel, nz, x and z from the centre out, so x lands on its
+  pad straight from its lane and z sits next to the output pair. The nand nfets (1.26 um) and the
+  output nfet sit under the latch's vss track, and the x, rel and output pfets below them in the
+  vdd well. rd runs down a lane at 2.6 um beside z to its pin at the bottom edge.
+* The output pfet's source takes vvdd from a second vvdd line across the output stage. A met4
+  strap over each port joins it to the vvdd line of the latch cores, and vdd of the output well
+  rises to the cells on met4 along the centre line.
 
 The keepers and latches of ports A and B are drawn by one procedure with the sign of x as its
 argument, so they are exact mirror images.
 
+Both set inputs of a latch see the same wire. bl_bot comes up 7.4 um from the bottom edge to its
+pad. bl_top leaves the precharge drains at \|x\| 0.62 um, passes its pad and runs on into the output
+stage, where it steps in to 0.16 um and ends, 7.4 um from the drains in all. A shorter bl_bot
+would need the latch core nearer the bottom edge, and then bl_top would cross the output stage
+instead, because the core's pfets share the vvdd well with the precharge group and the output
+pfets need a vdd well of their own. The empty strip under the output well was removed, which
+took 2.2 um off bl_bot, and bl_top was given the matching run.
+From the extraction (``signoff extract signoff/halfcol.toml mrf_halfcol``, every coupling counted
+as a load to ground), with bl_top's part found by cutting it from the precharge drains in a copy
+of the layout:
+
+============================================  ========  ========
+Wiring                                        Port A    Port B
+============================================  ========  ========
+bl_bot in the cell                            1.728 fF  1.729 fF
+bl_top from the precharge drains to its end   1.737 fF  1.749 fF
+bl_top as a whole                             12.06 fF  12.02 fF
+============================================  ========  ========
+
+Before the change the same extraction gave bl_bot 1.94 fF and bl_top 11.32 fF in all, of which about 0.99 fF lay
+past the precharge drains. bl_top is 0.75 fF heavier and bl_bot 0.21 fF lighter.
+
 Results
 -------
 
-All figures are from the extracted layout unless the source says otherwise. The last three lines
+The current drawing, with the lvt set pfets, both set inputs on equal wire and the implants at the
+edge, gives the figures below. The wtr deck now times the read from write data launched at the
+clock edge (``delay_ns``), prints the clock edge to rd (``clk_to_rd_ns``) and also times a read
+from data launched 0.2 ns after the edge (``delay_late_ns``). The project's aim for ``delay_ns`` at
+ss is 1.85 ns once the phase generator is faster too, and this figure comes from today's phase
+generator.
+
+========================  =======================================================  ======  ================================
+Figure                    Command                                                  Corner  Value
+========================  =======================================================  ======  ================================
+mrf_halfcol.area_um2      ``signoff run signoff/halfcol.toml --only drc,lvs,pex``          430.8
+mrf_halfcol_x3.area_um2   same                                                             1261.9
+mrf_halfcol.wiring_fF     same                                                             222.8
+mrf_halfcol_x3.wiring_fF  same                                                             656.6
+drc                       same                                                             no violation in either cell
+lvs                       same                                                             184 devices and 64 ports match
+                                                                                           (array 552 devices and 80 ports)
+wtr.delay_ns              ``signoff sim signoff/halfcol.toml wtr --corner ss``     ss      1.948 ns
+wtr.clk_to_rd_ns          same                                                     ss      1.947 ns
+wtr.delay_late_ns         same                                                     ss      1.736 ns
+wtr.setup_ps              same                                                     ss      481.8 ps
+wtr.errors                same                                                     ss      0
+========================  =======================================================  ======  ================================
+
+The check run took 21 CPU seconds and the wtr run 202. The planted faults F1 and F3 still fail
+lvs (``signoff run signoff/halfcol.toml --only faults``). DRC of the array with the implants as
+they were before gave 22 markers, psdm.1 and nsdm.1 at every seam, and none once they reached the
+edge.
+
+The table below holds the earlier drawings, with the wtr deck of their time, which launched the
+write data 0.2 ns after the clock edge. All figures are from the extracted layout unless the
+source says otherwise. The last three lines
 come from the run of CI after the header share (a sixteenth of its decoupling) entered the wtr
 bench and the wire loads of the rest of the macro were taken from this extraction; the lines
 above them come from the drawing stage, with vvdd from an ideal source. The extracted
@@ -180,8 +259,9 @@ met2 neighbours, which share that charge between them whichever of them sits clo
 that rise with the read, wwl, whose line now runs at the cell edge behind the wd stubs, couples
 0.43 fF into the bitline, and rwl_a3 0.11 fF.
 
-The schematic has no wire load on the latch nodes. The extraction puts 2.4 fF of wiring on x,
-1.35 fF on z and 2.05 fF on rd_a. x matters most: in a copy of the wtr deck at ss, halving the
+The schematic has no wire load on the latch nodes. The extraction puts 2.68 fF of wiring on x,
+1.25 fF on z and 1.73 fF on rd_a (2.4, 1.35 and 2.05 fF before the latch was redrawn). x matters
+most: in a copy of the wtr deck at ss, halving the
 wiring on x (3.4 fF at the time) made the read 47 ps faster, about as much as taking 2.2 fF off
 the bitline.
 
@@ -301,9 +381,34 @@ Wire estimates below the drawn figures
    bench's other 15 columns, and the precharge, reset and release lines, which the drawn half
    columns carry themselves.
 
+Set pfets beside the vvdd tap
+   The taller lvt set pfets came within 0.22 um of the vvdd tap on the centre line (difftap.3 asks
+   0.27 um). The tap moved up 0.11 um, and its li then stood 0.07 um from the precharge source
+   stubs (li.3). The li bar under the tap now takes in the tap's li.
+
+via3 beside via2 on the vvdd line
+   The first met4 straps stood at \|x\| 0.7 um, and the met3 pads of their via3 came within
+   0.075 um of the via2 pads on the same line (m3.2 asks 0.3 um). The straps now stand on the
+   via2 stacks at \|x\| 1.1 um.
+
+Lone met3 pads of the vdd stacks
+   The met3 between via2 and via3 of the two vdd stacks on the centre line covered 0.12 um\ :sup:`2`
+   (m3.6 asks 0.24 um\ :sup:`2`). Each is drawn 0.8 um wide.
+
+Seams closed by Magic
+   The first array was written by Magic from the half column in memory. Magic generates the
+   implants over the whole hierarchy and bridged the gaps at the seams in the array's top cell,
+   so DRC passed while the implants of the half column still stopped short of its edge. The array
+   is now written by ``layout/array.py`` from the GDS of the half column as it is, and it showed
+   the 22 markers until the implants reached the edge.
+
 Open items
 ----------
 
+* ``delay_ns`` at ss is 1.948 ns against the aim of 1.85 ns, which also counts on a faster phase
+  generator.
+* The README's figures of the drawn half column are those of the drawing before the lvt set
+  pfets and the raised bottom edge.
 * The droop, pattern and sleep decks set initial conditions inside the half column by the
   extracted names of its nets, so they no longer run with ``--schematic``. The wtr deck sets none
   there, yet ``signoff sim signoff/mrf.toml wtr --schematic`` stopped ngspice with "too few
