@@ -1,4 +1,4 @@
-mrf column bitline droop and write dip
+mrf column bitline droop, write dip and clear dip
 
 * INCLUDES
 .include netlist/mrf_halfcol.spice
@@ -8,10 +8,19 @@ mrf column bitline droop and write dip
 .option method=gear
 
 * PARAMETERS
-.param tph=2.5n edge=80p rsrc=1k
-.param tdata=0.1n trst=0.1n wrst=0.3n tph_a=0.5n
-.csparam tph={tph}
-.csparam tph_a={tph_a}
+* Port A evaluates in phases 1, 3 and 5, each tph long, and precharges in the short phases
+* before them. tpre restores the bitlines as fully as a 2.5 ns phase would, in less CPU time.
+.param tph=2.5n tpre=1.0n edge=80p rsrc=1k
+.param tdata=0.2n trst=0.1n wrst=0.3n tph_a=0.5n
+.param t1={tpre} t3={2*tpre+tph} t5={3*tpre+2*tph}
+.param e1={t1+tph} e3={t3+tph} e5={t5+tph}
+.csparam t1={t1}
+.csparam t3={t3}
+.csparam t5={t5}
+.csparam e1={e1}
+.csparam e3={e3}
+.csparam e5={e5}
+.csparam von={0.9*vdd}
 
 * SOURCES
 vdd vdd 0 {vdd}
@@ -21,24 +30,34 @@ vlow low 0 0
 vhigh high 0 {vdd}
 vrel rel 0 {vdd}
 
-* Phase 1 (tph to 2 tph) reads all 16 rows with no bit set. Phase 3 (3 tph to 4 tph) writes a 1
-* into row 5 and reads row 2 alone. Port A precharges in phases 0 and 2.
-vph_a ph_a_src 0 pwl 0 0 {tph+tph_a} 0 {tph+tph_a+edge} {vdd} {2*tph} {vdd} {2*tph+edge} 0
-+ {3*tph+tph_a} 0 {3*tph+tph_a+edge} {vdd} {4*tph} {vdd} {4*tph+edge} 0
+* Phase 1 clears the column, which holds a 1 in row 5, while row 5 alone is read. Phase 3 reads
+* all 16 rows with no bit set. Phase 5 writes a 1 into row 5 and reads row 2 alone. Every pin
+* changes tdata into its phase, the latest time that the pin table allows, so the falling select
+* lands closest to the end of precharge.
+* The clear reads one row because a row that is read holds its foot node at 0 V, and its select,
+* turned on by the negative kick of the Q-branch node, refills that node from the foot rather
+* than from the bitline. With all rows read the upper half bitline falls about 4 mV less at ff.
+vph_a ph_a_src 0 pwl 0 0 {t1+tph_a} 0 {t1+tph_a+edge} {vdd} {e1} {vdd} {e1+edge} 0
++ {t3+tph_a} 0 {t3+tph_a+edge} {vdd} {e3} {vdd} {e3+edge} 0
++ {t5+tph_a} 0 {t5+tph_a+edge} {vdd} {e5} {vdd} {e5+edge} 0
 rph_a ph_a_src ph_a {rsrc}
-vre_all re_all_src 0 pwl 0 0 {tph+tdata} 0 {tph+tdata+edge} {vdd} {2*tph+tdata} {vdd} {2*tph+tdata+edge} 0
-vre_2 re_2_src 0 pwl 0 0 {tph+tdata} 0 {tph+tdata+edge} {vdd} {4*tph+tdata} {vdd} {4*tph+tdata+edge} 0
-vwe_a we_a_src 0 pwl 0 0 {3*tph+tdata} 0 {3*tph+tdata+edge} {vdd} {4*tph+tdata} {vdd} {4*tph+tdata+edge} 0
-vwd_5 wd_5_src 0 pwl 0 0 {3*tph+tdata} 0 {3*tph+tdata+edge} {vdd} {4*tph+tdata} {vdd} {4*tph+tdata+edge} 0
+vre_rest re_rest_src 0 pwl 0 0 {t3+tdata} 0 {t3+tdata+edge} {vdd} {e3+tdata} {vdd} {e3+tdata+edge} 0
+vre_2 re_2_src 0 pwl 0 0 {t3+tdata} 0 {t3+tdata+edge} {vdd} {e5+tdata} {vdd} {e5+tdata+edge} 0
+vre_5 re_5_src 0 pwl 0 0 {t1+tdata} 0 {t1+tdata+edge} {vdd} {e3+tdata} {vdd} {e3+tdata+edge} 0
+vwe_a we_a_src 0 pwl 0 0 {t1+tdata} 0 {t1+tdata+edge} {vdd} {e1+tdata} {vdd} {e1+tdata+edge} 0
++ {t5+tdata} 0 {t5+tdata+edge} {vdd} {e5+tdata} {vdd} {e5+tdata+edge} 0
+vwd_5 wd_5_src 0 pwl 0 0 {t5+tdata} 0 {t5+tdata+edge} {vdd} {e5+tdata} {vdd} {e5+tdata+edge} 0
 rwe_a we_a_src we_a {rsrc}
 
 * The precharge and latch reset lines come from the phase generator, stood in for here by PWL
 * sources with 80 ps edges behind 1 kOhm. Precharge ends as ph_a rises, after the selects settle.
-vpch_a pch_a_src 0 pwl 0 0 {tph+tph_a} 0 {tph+tph_a+edge} {vdd} {2*tph} {vdd} {2*tph+edge} 0
-+ {3*tph+tph_a} 0 {3*tph+tph_a+edge} {vdd} {4*tph} {vdd} {4*tph+edge} 0
+vpch_a pch_a_src 0 pwl 0 0 {t1+tph_a} 0 {t1+tph_a+edge} {vdd} {e1} {vdd} {e1+edge} 0
++ {t3+tph_a} 0 {t3+tph_a+edge} {vdd} {e3} {vdd} {e3+edge} 0
++ {t5+tph_a} 0 {t5+tph_a+edge} {vdd} {e5} {vdd} {e5+edge} 0
 rpch_a pch_a_src pch_a_n {rsrc}
-vrst_a rst_a_src 0 pwl 0 0 {tph+trst} 0 {tph+trst+edge} {vdd} {tph+trst+wrst} {vdd} {tph+trst+wrst+edge} 0
-+ {3*tph+trst} 0 {3*tph+trst+edge} {vdd} {3*tph+trst+wrst} {vdd} {3*tph+trst+wrst+edge} 0
+vrst_a rst_a_src 0 pwl 0 0 {t1+trst} 0 {t1+trst+edge} {vdd} {t1+trst+wrst} {vdd} {t1+trst+wrst+edge} 0
++ {t3+trst} 0 {t3+trst+edge} {vdd} {t3+trst+wrst} {vdd} {t3+trst+wrst+edge} 0
++ {t5+trst} 0 {t5+trst+edge} {vdd} {t5+trst+wrst} {vdd} {t5+trst+wrst+edge} 0
 rrst_a rst_a_src rst_a {rsrc}
 
 * Port B stays idle and precharged.
@@ -98,37 +117,37 @@ rwd_b_n15 high wd_b_n15 {rsrc}
 * wordline and data drivers
 xwwl_a we_a ph_a low wwl_a vvdd vdd vss mrf_wldrv
 xsel_a we_a we_a_buf wwl_a_n vvdd vss mrf_wdrv
-rre_0 re_all_src re_0 {rsrc}
+rre_0 re_rest_src re_0 {rsrc}
 xrwl_a0 re_0 ph_a low rwl_a0 vvdd vdd vss mrf_wldrv
-rre_1 re_all_src re_1 {rsrc}
+rre_1 re_rest_src re_1 {rsrc}
 xrwl_a1 re_1 ph_a low rwl_a1 vvdd vdd vss mrf_wldrv
 rre_2 re_2_src re_2 {rsrc}
 xrwl_a2 re_2 ph_a low rwl_a2 vvdd vdd vss mrf_wldrv
-rre_3 re_all_src re_3 {rsrc}
+rre_3 re_rest_src re_3 {rsrc}
 xrwl_a3 re_3 ph_a low rwl_a3 vvdd vdd vss mrf_wldrv
-rre_4 re_all_src re_4 {rsrc}
+rre_4 re_rest_src re_4 {rsrc}
 xrwl_a4 re_4 ph_a low rwl_a4 vvdd vdd vss mrf_wldrv
-rre_5 re_all_src re_5 {rsrc}
+rre_5 re_5_src re_5 {rsrc}
 xrwl_a5 re_5 ph_a low rwl_a5 vvdd vdd vss mrf_wldrv
-rre_6 re_all_src re_6 {rsrc}
+rre_6 re_rest_src re_6 {rsrc}
 xrwl_a6 re_6 ph_a low rwl_a6 vvdd vdd vss mrf_wldrv
-rre_7 re_all_src re_7 {rsrc}
+rre_7 re_rest_src re_7 {rsrc}
 xrwl_a7 re_7 ph_a low rwl_a7 vvdd vdd vss mrf_wldrv
-rre_8 re_all_src re_8 {rsrc}
+rre_8 re_rest_src re_8 {rsrc}
 xrwl_a8 re_8 ph_a low rwl_a8 vvdd vdd vss mrf_wldrv
-rre_9 re_all_src re_9 {rsrc}
+rre_9 re_rest_src re_9 {rsrc}
 xrwl_a9 re_9 ph_a low rwl_a9 vvdd vdd vss mrf_wldrv
-rre_10 re_all_src re_10 {rsrc}
+rre_10 re_rest_src re_10 {rsrc}
 xrwl_a10 re_10 ph_a low rwl_a10 vvdd vdd vss mrf_wldrv
-rre_11 re_all_src re_11 {rsrc}
+rre_11 re_rest_src re_11 {rsrc}
 xrwl_a11 re_11 ph_a low rwl_a11 vvdd vdd vss mrf_wldrv
-rre_12 re_all_src re_12 {rsrc}
+rre_12 re_rest_src re_12 {rsrc}
 xrwl_a12 re_12 ph_a low rwl_a12 vvdd vdd vss mrf_wldrv
-rre_13 re_all_src re_13 {rsrc}
+rre_13 re_rest_src re_13 {rsrc}
 xrwl_a13 re_13 ph_a low rwl_a13 vvdd vdd vss mrf_wldrv
-rre_14 re_all_src re_14 {rsrc}
+rre_14 re_rest_src re_14 {rsrc}
 xrwl_a14 re_14 ph_a low rwl_a14 vvdd vdd vss mrf_wldrv
-rre_15 re_all_src re_15 {rsrc}
+rre_15 re_rest_src re_15 {rsrc}
 xrwl_a15 re_15 ph_a low rwl_a15 vvdd vdd vss mrf_wldrv
 rwd_0 low wd_0 {rsrc}
 xwd_a0 wd_0 wd_a0 wd_a_n0 vvdd vss mrf_wdrv
@@ -176,49 +195,74 @@ xcol vvdd vdd vss wwl_a wwl_a_n wwl_b wwl_b_n wd_a0 wd_a1 wd_a2 wd_a3 wd_a4 wd_a
 crd_a rd_a 0 14f
 crd_b rd_b 0 14f
 
-* Every cell holds 0. Row 5's foot and branch nodes start at 0 V, as a read leaves them, which
-* is the worst start for its write.
-.ic v(xcol.xh.xc0_q)=0 v(xcol.xh.xc0_qb)={vdd}
-.ic v(xcol.xh.xc1_q)=0 v(xcol.xh.xc1_qb)={vdd}
-.ic v(xcol.xh.xc2_q)=0 v(xcol.xh.xc2_qb)={vdd}
-.ic v(xcol.xh.xc3_q)=0 v(xcol.xh.xc3_qb)={vdd}
-.ic v(xcol.xh.xc4_q)=0 v(xcol.xh.xc4_qb)={vdd}
-.ic v(xcol.xh.xc5_q)=0 v(xcol.xh.xc5_qb)={vdd}
-.ic v(xcol.xh.xc6_q)=0 v(xcol.xh.xc6_qb)={vdd}
-.ic v(xcol.xh.xc7_q)=0 v(xcol.xh.xc7_qb)={vdd}
-.ic v(xcol.xc8.q)=0 v(xcol.xc8.qb)={vdd}
-.ic v(xcol.xc9.q)=0 v(xcol.xc9.qb)={vdd}
-.ic v(xcol.xc10.q)=0 v(xcol.xc10.qb)={vdd}
-.ic v(xcol.xc11.q)=0 v(xcol.xc11.qb)={vdd}
-.ic v(xcol.xc12.q)=0 v(xcol.xc12.qb)={vdd}
-.ic v(xcol.xc13.q)=0 v(xcol.xc13.qb)={vdd}
-.ic v(xcol.xc14.q)=0 v(xcol.xc14.qb)={vdd}
-.ic v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdd}
-.ic v(xcol.xh.xc5_nqa)=0 v(xcol.xh.xc5_nwa)=0 v(xcol.xh.xc5_nfa)=0
+* INITIAL STATE
+* Row 5 holds the 1 that phase 1 clears, every other cell holds 0. The stack nodes of the
+* other rows start at 0 V, as a read of all rows leaves them, which is the worst start for the
+* negative kick of the falling select. Row 5's own nodes are left to the operating point,
+* where its data device ties them to the precharged bitline.
+.ic v(xcol.xh.xc0_q)=0 v(xcol.xh.xc0_qb)={vdd} v(xcol.xh.xc0_nqa)=0 v(xcol.xh.xc0_nfa)=0
+.ic v(xcol.xh.xc1_q)=0 v(xcol.xh.xc1_qb)={vdd} v(xcol.xh.xc1_nqa)=0 v(xcol.xh.xc1_nfa)=0
+.ic v(xcol.xh.xc2_q)=0 v(xcol.xh.xc2_qb)={vdd} v(xcol.xh.xc2_nqa)=0 v(xcol.xh.xc2_nfa)=0
+.ic v(xcol.xh.xc3_q)=0 v(xcol.xh.xc3_qb)={vdd} v(xcol.xh.xc3_nqa)=0 v(xcol.xh.xc3_nfa)=0
+.ic v(xcol.xh.xc4_q)=0 v(xcol.xh.xc4_qb)={vdd} v(xcol.xh.xc4_nqa)=0 v(xcol.xh.xc4_nfa)=0
+.ic v(xcol.xh.xc5_q)={vdd} v(xcol.xh.xc5_qb)=0
+.ic v(xcol.xh.xc6_q)=0 v(xcol.xh.xc6_qb)={vdd} v(xcol.xh.xc6_nqa)=0 v(xcol.xh.xc6_nfa)=0
+.ic v(xcol.xh.xc7_q)=0 v(xcol.xh.xc7_qb)={vdd} v(xcol.xh.xc7_nqa)=0 v(xcol.xh.xc7_nfa)=0
+.ic v(xcol.xc8.q)=0 v(xcol.xc8.qb)={vdd} v(xcol.xc8.nqa)=0 v(xcol.xc8.nfa)=0
+.ic v(xcol.xc9.q)=0 v(xcol.xc9.qb)={vdd} v(xcol.xc9.nqa)=0 v(xcol.xc9.nfa)=0
+.ic v(xcol.xc10.q)=0 v(xcol.xc10.qb)={vdd} v(xcol.xc10.nqa)=0 v(xcol.xc10.nfa)=0
+.ic v(xcol.xc11.q)=0 v(xcol.xc11.qb)={vdd} v(xcol.xc11.nqa)=0 v(xcol.xc11.nfa)=0
+.ic v(xcol.xc12.q)=0 v(xcol.xc12.qb)={vdd} v(xcol.xc12.nqa)=0 v(xcol.xc12.nfa)=0
+.ic v(xcol.xc13.q)=0 v(xcol.xc13.qb)={vdd} v(xcol.xc13.nqa)=0 v(xcol.xc13.nfa)=0
+.ic v(xcol.xc14.q)=0 v(xcol.xc14.qb)={vdd} v(xcol.xc14.nqa)=0 v(xcol.xc14.nfa)=0
+.ic v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdd} v(xcol.xc15.nqa)=0 v(xcol.xc15.nfa)=0
 .ic v(xcol.xh.xlatch_a_x)=0 v(xcol.xh.xlatch_a_hold)={vdd} v(xcol.xh.xlatch_b_x)=0 v(xcol.xh.xlatch_b_hold)={vdd}
 
 * PROBES
 .save v(xcol.xh.bl_a_top) v(xcol.bl_a_bot) v(vvdd)
+.save v(rwl_a0) v(rwl_a1) v(rwl_a2) v(rwl_a3) v(rwl_a4) v(rwl_a5) v(rwl_a6) v(rwl_a7) v(rwl_a8) v(rwl_a9) v(rwl_a10) v(rwl_a11) v(rwl_a12) v(rwl_a13) v(rwl_a14) v(rwl_a15)
 
 * CONTROL
 .control
-let t_stop = 4.2 * $&tph
-tran 5p $&t_stop
-let t_pre1 = $&tph + $&tph_a
-let t_end1 = 2 * $&tph
-let t_pre3 = 3 * $&tph + $&tph_a
-let t_end3 = 4 * $&tph
-meas tran ref1 find v(vvdd) at=$&t_pre1
-meas tran ref3 find v(vvdd) at=$&t_pre3
-meas tran top_min1 min v(xcol.xh.bl_a_top) from=$&t_pre1 to=$&t_end1
-meas tran bot_min1 min v(xcol.bl_a_bot) from=$&t_pre1 to=$&t_end1
-meas tran top_min3 min v(xcol.xh.bl_a_top) from=$&t_pre3 to=$&t_end3
-meas tran bot_min3 min v(xcol.bl_a_bot) from=$&t_pre3 to=$&t_end3
-* Both figures are falls below the precharge level (vvdd). The release of the precharge pfet
-* lifts the bitline above vvdd, so a bitline that never falls below it reads 0, not negative.
-let droop_mv = 1000 * max(0, ref1 - min(top_min1, bot_min1))
-let dip_write_mv = 1000 * max(0, ref3 - min(top_min3, bot_min3))
+tran 5p $&e5
+
+* window starts, the read wordlines of each phase at 90 %
+meas tran t_on1 when v(rwl_a5)=$&von rise=1 td=$&t1
+let t_on3 = $&e3
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran t_rwl$row when v(rwl_a$row)=$&von rise=1 td=$&t3
+  if t_rwl$row < t_on3
+    let t_on3 = t_rwl$row
+  end
+end
+meas tran t_on5 when v(rwl_a2)=$&von rise=1 td=$&t5
+
+* clear, phase 1
+meas tran ref1 find v(vvdd) at=$&t_on1
+meas tran top_min1 min v(xcol.xh.bl_a_top) from=$&t_on1 to=$&e1
+meas tran bot_min1 min v(xcol.bl_a_bot) from=$&t_on1 to=$&e1
+
+* all rows read, phase 3
+meas tran ref3 find v(vvdd) at=$&t_on3
+meas tran top_min3 min v(xcol.xh.bl_a_top) from=$&t_on3 to=$&e3
+meas tran bot_min3 min v(xcol.bl_a_bot) from=$&t_on3 to=$&e3
+meas tran top_max3 max v(xcol.xh.bl_a_top) from=$&t_on3 to=$&e3
+meas tran bot_max3 max v(xcol.bl_a_bot) from=$&t_on3 to=$&e3
+
+* write into a row not read, phase 5
+meas tran ref5 find v(vvdd) at=$&t_on5
+meas tran top_min5 min v(xcol.xh.bl_a_top) from=$&t_on5 to=$&e5
+meas tran bot_min5 min v(xcol.bl_a_bot) from=$&t_on5 to=$&e5
+
+* Each fall is that of the lower of the two half bitlines below vvdd, negative where both stay
+* above it.
+let dip_clear_mv = 1000 * (ref1 - min(top_min1, bot_min1))
+let droop_mv = 1000 * (ref3 - min(top_min3, bot_min3))
+let overshoot_mv = 1000 * (max(top_max3, bot_max3) - ref3)
+let dip_write_mv = 1000 * (ref5 - min(top_min5, bot_min5))
 print droop_mv
+print overshoot_mv
 print dip_write_mv
+print dip_clear_mv
 .endc
 .end
