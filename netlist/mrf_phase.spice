@@ -1,34 +1,25 @@
 .subckt mrf_phase clk run rel clamp ph_a ph_b pch_a_n pch_b_n rst_a rst_b vvdd vdd vss
 
 * CLOCK INPUT
-* clk_e is the early clock, used for the run latches and to end each phase
+* clk_e closes the run latches just after the edge that starts a phase
 xclkbuf clk vss vss vvdd vvdd clk_e sky130_fd_sc_hd__buf_1
 
-* REPLICAS OF THE INPUT PATH
-* The same input stage and write driver as a row's data, into a dummy pair equal to wd and
-* wd_n, so the phase edges track the data across corners. Each phase is taken from a q_n
-* output, the slower of the pair like wd_n and wwl_n. Port A's replica starts from the
-* early clock, which adds one gate of margin.
-* Each replica is gated by its own run latch, so neither toggles while the phases are off.
-* Ungated, the pair drew 2.2 to 4.4 mA at every clk edge with run low, through the wake
-* steps and after entry. The gates keep every phase edge 10 to 26 ps later than before.
-xrepin_a clk_e run_a vss vss vvdd vvdd rep_a_in sky130_fd_sc_hd__nand2_1
+* PHASE DELAY
+* The inputs change up to 0.2 ns after their clock edge at every corner, so the wordlines must wait
+* a fixed time, not one that scales with the gates. A chain of gates standing for that window
+* put the wordlines at 1.24 ns at ss to keep 100 ps of setup at ff. Each phase therefore waits on
+* an RC of an n-diffusion resistor and an nfet gate: the resistor's +0.14 %/K offsets its
+* high-resistance corner at ss -40 C, so the RC reaches half the supply 0.19 to 0.21 ns after the gate at
+* ss and at ff alike. Only the gates around it scale. The gate is gated by its run latch, so
+* neither delay toggles while the phases are off.
+xrepin_a clk run_a vss vss vvdd vvdd rep_a_in sky130_fd_sc_hd__nand2_2
 xrepin_b clk run_b vss vss vvdd vvdd rep_b_in sky130_fd_sc_hd__and2_2
-xrep_a rep_a_in rep_a_spare ck_a vvdd vss mrf_wdrv
-xrep_b rep_b_in rep_b_spare ck_b vvdd vss mrf_wdrv
-* wiring as a row's wd and wd_n across 16 drawn columns (3.08 and 2.36 fF a column for port A,
-* 3.48 and 2.55 fF for port B, from the extraction of mrf_halfcol)
-cwire_rep_a rep_a_spare vss 49.3f
-cwire_rep_a_n ck_a vss 37.8f
-cwire_rep_b rep_b_spare vss 55.7f
-cwire_rep_b_n ck_b vss 40.8f
-* per cell: the bypass data gate on wd, a write access source on wd and on wd_n
-xgate_a vss rep_a_spare vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=16 ad=0.0798 as=0.0578 pd=0.84 ps=0.21
-xaccess_a rep_a_spare vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 m=16 ad=0.1218 as=0 pd=1.42 ps=0
-xaccess_a_n ck_a vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 m=16 ad=0.1218 as=0 pd=1.42 ps=0
-xgate_b vss rep_b_spare vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=16 ad=0.0798 as=0.0578 pd=0.84 ps=0.21
-xaccess_b rep_b_spare vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 m=16 ad=0.1218 as=0 pd=1.42 ps=0
-xaccess_b_n ck_b vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 m=16 ad=0.1218 as=0 pd=1.42 ps=0
+xdelay_a rep_a_in dl_a vss sky130_fd_pr__res_generic_nd w=0.42 l=13
+xdelay_b rep_b_in dl_b vss sky130_fd_pr__res_generic_nd w=0.42 l=13
+xcap_a vss dl_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 50 fF
+xcap_b vss dl_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv_a dl_a vss vss vvdd vvdd ck_a sky130_fd_sc_hd__inv_2
+xinv_b dl_b vss vss vvdd vvdd ck_b sky130_fd_sc_hd__inv_2
 
 * RUN LATCHES
 * Each is transparent while its own phase is off, so run adds or drops whole phases.
@@ -36,9 +27,10 @@ xrun_a run clk_e vss vss vvdd vvdd run_a sky130_fd_sc_hd__dlxtn_1
 xrun_b run clk_e vss vss vvdd vvdd run_b sky130_fd_sc_hd__dlxtp_1
 
 * PHASE ENABLES
-* A phase rises with the replica and falls with the early clock, so the phases never overlap.
-xen_a clk_e run_a vss vss vvdd vvdd en_a sky130_fd_sc_hd__and2_1
-xen_b clk_e run_b vss vss vvdd vvdd en_b sky130_fd_sc_hd__and2b_1
+* A phase rises with its delay and falls with the clock, so the phases never overlap. The
+* enables take clk itself, so that they are up before the delay at every corner.
+xen_a clk run_a vss vss vvdd vvdd en_a sky130_fd_sc_hd__and2_2
+xen_b clk run_b vss vss vvdd vvdd en_b sky130_fd_sc_hd__and2b_2
 
 * PHASE DRIVERS
 xph_a en_a ck_a clamp ph_a vvdd vdd vss mrf_wldrv
