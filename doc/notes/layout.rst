@@ -173,9 +173,9 @@ Results
 The current drawing, with the lvt set pfets, both set inputs on equal wire and the implants at the
 edge, gives the figures below. The wtr deck now times the read from write data launched at the
 clock edge (``delay_ns``), prints the clock edge to rd (``clk_to_rd_ns``) and also times a read
-from data launched 0.2 ns after the edge (``delay_late_ns``). The project's aim for ``delay_ns`` at
-ss is 1.85 ns once the phase generator is faster too, and this figure comes from today's phase
-generator.
+from data launched 0.2 ns after the edge (``delay_late_ns``). ``signoff/halfcol.toml`` holds
+``delay_ns`` at ss to 1.85 ns. The wtr figures come with the phase generator whose phases wait
+on an n-diffusion RC.
 
 ========================  =======================================================  ======  ================================
 Figure                    Command                                                  Corner  Value
@@ -187,17 +187,21 @@ mrf_halfcol_x3.wiring_fF  same                                                  
 drc                       same                                                             no violation in either cell
 lvs                       same                                                             184 devices and 64 ports match
                                                                                            (array 552 devices and 80 ports)
-wtr.delay_ns              ``signoff sim signoff/halfcol.toml wtr --corner ss``     ss      1.948 ns
-wtr.clk_to_rd_ns          same                                                     ss      1.947 ns
-wtr.delay_late_ns         same                                                     ss      1.736 ns
-wtr.setup_ps              same                                                     ss      481.8 ps
+wtr.delay_ns              ``signoff sim signoff/halfcol.toml wtr --corner ss``     ss      1.733 ns
+wtr.clk_to_rd_ns          same                                                     ss      1.732 ns
+wtr.delay_late_ns         same                                                     ss      1.520 ns
+wtr.setup_ps              same                                                     ss      282.7 ps
 wtr.errors                same                                                     ss      0
 ========================  =======================================================  ======  ================================
 
-The check run took 21 CPU seconds and the wtr run 202. The planted faults F1 and F3 still fail
+The check run took 21 CPU seconds and the wtr run 178. The planted faults F1 and F3 still fail
 lvs (``signoff run signoff/halfcol.toml --only faults``). DRC of the array with the implants as
 they were before gave 22 markers, psdm.1 and nsdm.1 at every seam, and none once they reached the
 edge.
+
+The matching run of bl_top costs 17 ps. The same drawing without it, with the bottom edge and
+bl_bot as they were, gave 1.716 ns for ``delay_ns`` at ss. With the phase generator that came
+before the RC, the current drawing gave 1.948 ns.
 
 The table below holds the earlier drawings, with the wtr deck of their time, which launched the
 write data 0.2 ns after the clock edge. All figures are from the extracted layout unless the
@@ -405,8 +409,6 @@ Seams closed by Magic
 Open items
 ----------
 
-* ``delay_ns`` at ss is 1.948 ns against the aim of 1.85 ns, which also counts on a faster phase
-  generator.
 * The README's figures of the drawn half column are those of the drawing before the lvt set
   pfets and the raised bottom edge.
 * The droop, pattern and sleep decks set initial conditions inside the half column by the
