@@ -328,7 +328,7 @@ proc rail {y} {
 # PERIPHERY
 # From the cells down: precharge and keeper, the latch core, and the output stage on vdd at
 # the edge that meets the other half column. Each latch's set inputs sit side by side on
-# shared poly pads, bl_top at |x| 0.94 and bl_bot at 1.48, with the same via stack on each.
+# shared poly pads, bl_top at |x| 0.74 and bl_bot at 1.38, with the same via stack on each.
 proc periphery_port {s port} {
     global periphery_height vvdd_low_line rel_line vdd_tap_y bottom_y bl_top_end_y edge
     set X [list apply {{s v} {expr {$s * $v}}} $s]
