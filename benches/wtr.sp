@@ -19,8 +19,8 @@
 .param cwire_wd=46.2f     $ the other 15 columns at 3.08 fF, from the extracted half column
 .param cwire_wd_n=35.4f   $ at 2.36 fF
 .param cwire_rwl=46.7f    $ at 3.11 fF
-.param cwwl_column=41f    $ a column's wwl, two halves at 20.5 fF
-.param cwwl_n_column=25.8f $ a column's wwl_n, two halves at 12.9 fF
+.param cwwl_column=40f    $ a column's wwl, two halves at 20.0 fF
+.param cwwl_n_column=25.2f $ a column's wwl_n, two halves at 12.6 fF
 .param cwire_phase=42f    $ 210 um
 .param cwire_pch=32.1f    $ the other 15 columns at 2.14 fF
 .param cwire_rst=36.6f    $ the other 15 columns at 2.44 fF

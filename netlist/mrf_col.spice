@@ -30,19 +30,19 @@ xpch_b_bot bl_b_bot pch_b_n vvdd vss mrf_pch
 * WIRE LOADS
 * The bottom half is to be drawn as the mirror of the top half, so it carries the wiring that
 * the extraction of the drawn half gives (signoff/halfcol.toml, every coupling counted as a
-* load to ground): 11.2 fF on each bitline, 20.5 fF on wwl and 12.9 fF on wwl_n. The top half
-* is simulated from its extracted layout. The estimates of 6.4 fF each that stood here before
-* the half column was drawn were low by a factor of 1.7 to 3.2.
-cbl_a_bot bl_a_bot vss 11.2f
-cbl_b_bot bl_b_bot vss 11.2f
-cwwl_a wwl_a vss 20.5f
-cwwl_a_n wwl_a_n vss 12.9f
-cwwl_b wwl_b vss 20.5f
-cwwl_b_n wwl_b_n vss 12.9f
+* load to ground): on each bitline 10.3 fF, bl_top's 12.06 fF less the 1.74 fF run inside the
+* latch that the drawn bl_bot already carries, 20.0 fF on wwl and 12.6 fF on wwl_n. The top half
+* is simulated from its extracted layout.
+cbl_a_bot bl_a_bot vss 10.3f
+cbl_b_bot bl_b_bot vss 10.3f
+cwwl_a wwl_a vss 20.0f
+cwwl_a_n wwl_a_n vss 12.6f
+cwwl_b wwl_b vss 20.0f
+cwwl_b_n wwl_b_n vss 12.6f
 
 * RD ROUTE
 * rd leaves the drawn half column at its bottom edge and runs on met2 past the other 8 cells and
-* the periphery to the macro edge, about the run of a half bitline, whose extracted wiring is 11.2 fF
+* the periphery to the macro edge, about the run and the extracted wiring of a half bitline
 crd_a rd_a vss 11.2f
 crd_b rd_b vss 11.2f
 .ends
