@@ -310,3 +310,133 @@ Review of the model, the sequencer bench and the flow
      - A hold multicycle of -1 through the gate's other input. The same scratch case then failed by
        0.54 ns.
      - flow bench (``flow_gate_hold``).
+
+Review of the drawn half column, the model and the logic
+--------------------------------------------------------
+
+The landed build was read as a whole and rerun in part (the half column's configuration, the
+sleep bench at ff, the wtr deck with an earlier launch, the droop deck with its waveforms, small
+decks of a stack against its keeper, the model's block decks with a lower vvdd, four mutants of
+the sequencer, three abutted copies of the half column). Then the revised plan was read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The wtr deck launched the write data 0.2 ns after the clock edge. rd is timed by the clock, so
+       the figure fell one for one with a later launch. From a launch at 0.05 ns the extracted half
+       column read 2.013 ns at ss.
+     - high
+     - The row is timed from data at the clock edge and ``clk_to_rd_ns`` is printed; cycle 6 keeps
+       the latest launch for the setup margin. The phase and the latch were redesigned (write-to-read
+       notes): 1.733 ns at ss.
+     - ``write_to_read`` and the project row ``write_to_read_ceiling`` (1.85 ns) in
+       signoff/halfcol.toml, ``write_to_read`` in signoff/mrf.toml.
+   * - 31
+     - No bench loaded rd's route from the half column's bottom edge to the macro edge, about 11 fF.
+     - medium
+     - 11.2 fF per rd in ``mrf_col``, beside the deck's 10 fF of pin.
+     - wtr at ss, pattern.
+   * - 32
+     - The droop deck read its minimum at the first point of its window, before precharge released,
+       and clamped the figure at 0.
+     - high
+     - The window runs from the read wordlines at 90 % to the end of the phase, the signed fall and
+       the overshoot are printed apart, a same-phase clear is added, and the deck is driven by the
+       phase generator and row drivers, so the wordlines open as close to the data as in the macro.
+     - droop at ff (``bitline_droop``, ``write_dip``, ``clear_dip`` and their mismatch rows).
+   * - 33
+     - The model's block decks took vvdd from ideal sources, so the model read about 10 % fast.
+     - medium
+     - Every block deck takes vvdd through the wtr deck's one-column share of the header, and the
+       bitline stage comes from the drawn half column.
+     - model bench at tt and ss, project row of 5 % agreement.
+   * - 34
+     - The model delayed both edges of the precharge, so no bitline could fall before the phase plus
+       t_precharge.
+     - medium
+     - Only the restore is delayed, and the precharge turns off with the phase.
+     - model bench; a test that the model's write-to-read does not move with t_precharge.
+   * - 35
+     - F2 (keeper at minimum length) failed only the model's bitline stage, by 16 ps, and nothing
+       held the keeper where it acts.
+     - medium
+     - The stack bench holds one stack's current to at least 5 times the keeper's at ss and the
+       keeper to at least 10 times the leakage of 16 off branches at ff. F2 has an entry on the
+       first.
+     - ``keeper_stack``, ``keeper_leakage``, fault ``f2_keeper_stack``.
+   * - 36
+     - Three samples of the wtr deck cannot show the worst of 512 stacks and 32 latches, about
+       4 sigma out.
+     - medium
+     - 30 fixed-seed samples of one stack, its keeper and the latch at ss.
+     - ``read_path_sigma`` (statistic sigma, at most 37 ps).
+   * - 37
+     - The schematic cell's junctions were smaller than the drawn cell's, so the undrawn half read
+       45 ps faster, and bl_bot ran 9.6 um more than bl_top inside the latch.
+     - low
+     - The schematic takes the drawn junctions, and bl_top carries a matching run (1.74 against
+       1.73 fF).
+     - wtr reads of rows 3 and 11; extraction of mrf_halfcol.
+   * - 38
+     - Three half columns at their pitch gave 22 DRC markers at the seams: the implants stopped short
+       of the edge.
+     - medium
+     - Implants to the cell edge.
+     - drc of ``mrf_halfcol_x3``.
+   * - 39
+     - On a fresh machine ``make test`` stopped with "No module named pytest".
+     - medium
+     - ``.ci/setup`` installs what the project uses. ``.ci/sim`` (the pattern at tt) and ``.ci/run``
+       (the tests) call it.
+     - a clean clone with an empty HOME.
+   * - 40
+     - CI took 70 minutes against the 30-minute aim, and no document said so.
+     - medium
+     - The README states the miss, its cause and the CPU time of the runs.
+     - CI log.
+   * - 41
+     - Stale figures in the datasheet and notes, no column saying model, schematic or extracted,
+       and a settling row that neighbouring cycles can pass on a slow tail.
+     - low
+     - Figures corrected, a source column in both result tables, and the settling row described as
+       what it shows.
+     - documents.
+   * - 42
+     - The revised plan put the wordlines at 0.85 ns at ss, which leaves 0 to 55 ps of setup at ff
+       with a replica of gates.
+     - high
+     - Budget of wordlines by 1.0 ns, bitline by 1.35 and rd by 1.75 at ss. The phase waits on an
+       RC whose delay holds across corners: wordlines at 1.04 ns at ss with 166 ps of setup at ff
+       in the wtr deck.
+     - wtr at ss, ``setup_margin`` at ss and ff.
+   * - 43
+     - The revised plan added mean plus 4 sigma of the stage to a nominal that already held it, and
+       the sign-off command has no 4 sigma statistic.
+     - high
+     - A sigma row at (2.0 - 1.85) / 4 = 37 ps.
+     - ``read_path_sigma``.
+   * - 44
+     - A build check of three abutted columns would judge what the sign-off command judges.
+     - high
+     - The three-column array is listed as a cell with its own schematic.
+     - drc and lvs of ``mrf_halfcol_x3``.
+   * - 45
+     - Once the drivers are drawn, one device per finger would lift a whole-macro run to about
+       11,600 instances and 9.6 GB.
+     - high
+     - The simulated netlist of a drawn driver will merge its fingers back into m. Nothing is drawn
+       beyond the half column yet.
+     - not built yet.
+   * - 46
+     - The F2 entry on the model's write-to-read can never fail.
+     - medium
+     - None: a failing case stays in as a listed miss. F2 is caught by the bitline stage and the
+       keeper row.
+     - signoff/pending.

@@ -5,8 +5,8 @@ The periphery of a port is built from two cells. ``mrf_wdrv`` is a pair of inver
 drive a line pair, ``q`` in two stages and ``q_n`` in three. ``mrf_wldrv`` is a NAND2 of ``en``
 and ``ph`` followed by three tapered inverters, with one nfet on ``wl`` gated by ``clamp``. The
 phase generator ``mrf_phase`` makes the phases, the precharge lines and the latch resets from
-these two cells and a few kit gates. Every pin enters through a ``sky130_fd_sc_hd__buf_2`` on
-vvdd.
+these two cells, a few kit gates and two RC delays. Every pin enters through a
+``sky130_fd_sc_hd__buf_2`` on vvdd.
 
 Cells
 -----
@@ -31,37 +31,32 @@ the wells stay reverse biased while vvdd is collapsed or ramping.
 Phase generator
 ---------------
 
-* ``clk`` enters through a buf_2 (``clk_e``). Two replicas of the input path, a buf_2 and an
-  ``mrf_wdrv`` into a dummy pair equal to wd and wd_n, give the delayed clocks ``ck_a`` and
-  ``ck_b``. Each is the ``q_n`` output, the slower one, like wd_n and wwl_n. Port A's replica
-  is fed through an inverter, which gives it one gate more than the data.
+* ``clk`` gates a NAND2 with ``run_a`` for port A and an AND2 with ``run_b`` for port B. Each
+  output drives an RC of an n-diffusion resistor and an nfet gate, and an inverter gives the
+  delayed clocks ``ck_a`` and ``ck_b``. The RC stands for the 0.2 ns input window, which does
+  not scale with the corner (write-to-read notes, "Phase delay").
 * ``run`` passes a kit latch per port, transparent while that port's phase is off (dlxtn on
-  ``clk_e`` for port A, dlxtp for port B).
-* ``en_a = clk_e & run_a``. ``ph_a`` comes from an ``mrf_wldrv`` on ``en_a`` and ``ck_a``, so it
-  rises with the replica and falls with the early clock. Port B is the same on the inverted
-  clock. The two phases therefore never overlap.
+  ``clk_e``, a buf_1 of clk, for port A, dlxtp for port B).
+* ``en_a = clk & run_a``. ``ph_a`` comes from an ``mrf_wldrv`` on ``en_a`` and ``ck_a``, so it
+  rises with the RC and falls with the clock. Port B is the same on the inverted clock. The two
+  phases therefore never overlap.
 * ``pch_a_n`` comes from a second ``mrf_wldrv`` on the same inputs, on its own line.
 * ``rst_a`` is ``en_a & !ph_a``, ORed with ``!run & !rel`` and buffered by an ``mrf_wdrv``.
 
-Edges at the first write cycle of the wtr testbench, after the rising clk edge (scratch runs
-of the testbench deck with waveforms written out, schematic):
+Edges at the first write cycle of the wtr testbench, after the rising clk edge, with the data
+launched at the edge (``signoff sim signoff/halfcol.toml wtr --corner C``, extracted half column,
+waveforms read from the run's raw file):
 
 ======================================  ==========  ==========
 Edge (50 % unless noted)                ss          ff
 ======================================  ==========  ==========
-ck_a                                    559 ps      367 ps
-ph_b falls                              644 ps      407 ps
-wwl_a_n at 10 % (select settled)        611 ps      482 ps
-pch_a_n                                 768 ps      511 ps
-pch_a_n at 90 %                         799 ps      538 ps
-ph_a                                    784 ps      521 ps
-rwl_a3, wwl_a                           995 ps      663 ps
-half bitline falls                      1211 ps     815 ps
+wd_a3 at 90 %                           363 ps      242 ps
+wd_a_n3 at 10 %                         463 ps      311 ps
+ph_a                                    787 ps      549 ps
+rwl_a3, wwl_a                           1,040 ps    711 ps
+half bitline falls                      1,398 ps    964 ps
+rd_a                                    1,733 ps    1,138 ps
 ======================================  ==========  ==========
-
-At ff the reset pulse is 469 to 901 ps on ``rst_a`` and 487 to 822 ps on ``rst_b`` (after the
-falling edge). At ss it was measured on the netlist whose precharge still came from ``en_a``:
-976 to 1415 ps on ``rst_a`` and 1026 to 1408 ps on ``rst_b``.
 
 Results
 -------
