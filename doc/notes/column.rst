@@ -51,56 +51,84 @@ Droop testbench
 ---------------
 
 ``benches/droop.sp`` drives one column (the drawn half column and the schematic half below it)
-with schematic drivers and PWL stand-ins for the phase, precharge and reset lines, with vvdd held
-by a source. Port A evaluates in three 2.5 ns phases, each after a 1 ns precharge phase, and
-every pin changes 0.2 ns into its phase, the latest time that the pin table allows.
+the way the macro does. A 200 MHz clock pin feeds ``mrf_phase``, whose ``ph_a``, ``pch_a_n`` and
+``rst_a`` carry the wire and the gates of the other 15 columns. Every row has its own
+``mrf_wldrv`` on ``ph_a`` and its own ``mrf_wdrv`` for ``wd`` and ``wd_n``, and the column's
+``wwl_a`` and ``wwl_a_n`` come from an ``mrf_wdrv`` and an ``mrf_wldrv`` as in the wtr testbench.
+Pins sit behind 100 Ohm with 80 ps edges, and run, rel and clamp come through buffers. vvdd is
+held by a source, because the testbench drives 16 whole rows, and a one-column share of the
+header would carry sixteen times its real load.
+
+Port A evaluates in three clock cycles, the first of them 0.5 ns after the start. Every pin changes
+0.2 ns after its clock edge, the latest time that the pin table allows, because the falling
+select then lands closest to the wordlines (below).
 
 =====  ==========================================  ====================================
-Phase  Operation                                   Figure
+Cycle  Operation                                   Figure
 =====  ==========================================  ====================================
 1      clear of the column, whose row 5 holds a    ``dip_clear_mv``
        1, the cleared row alone read
-3      all 16 rows read, no bit set                ``droop_mv``, ``overshoot_mv``
-5      a 1 written into row 5, row 2 read          ``dip_write_mv``
+2      all 16 rows read, no bit set                ``droop_mv``, ``overshoot_mv``
+3      a 1 written into row 5, row 2 read          ``dip_write_mv``
 =====  ==========================================  ====================================
 
-Each window runs from the phase's first read wordline at 90 % to the end of the phase. A fall is
-the signed distance of the lower half bitline below ``vvdd``, and the overshoot that of the
-higher one above it. The clear reads one row because a read row holds its foot node at 0 V, and
-its select, turned on by the negative kick of the Q-branch node, then refills that node from the
-foot and not from the bitline. With all rows read, the upper half falls 4 mV less at ff.
+Each window runs from the cycle's first read wordline at 90 % until precharge starts to return
+after the falling clock edge, with ``pch_a_n`` 1 % below vdd. A later end would count the kick of
+the precharge gate's falling edge, which takes both half bitlines about 30 mV down at ff before
+the precharge pfets conduct. A fall is the signed distance of the lower half bitline below
+``vvdd``, and the overshoot that of the higher one above it. The clear reads one row because a
+read row holds its foot node at 0 V, and its select, turned on by the negative kick of the
+Q-branch node, then refills that node from the foot and not from the bitline.
+``select_lead_ps`` is the time from ``wwl_a_n`` settled within 10 % of ground to ``wwl_a`` at
+50 % in cycle 3.
 
 ``signoff sim signoff/mrf.toml droop --corner C --samples 0``, extracted half column:
 
-======  ========  ============  ============  ============  =========
-Corner  droop_mv  overshoot_mv  dip_write_mv  dip_clear_mv  CPU time
-======  ========  ============  ============  ============  =========
-tt      -1.42     104.3         91.4          3.2           39.5 s
-ss      -2.39     94.6          83.3          12.7          37.3 s
-ff      0.12      110.4         92.9          8.8           34.7 s
-======  ========  ============  ============  ============  =========
+======  ========  ============  ============  ============  ==============  ========
+Corner  droop_mv  overshoot_mv  dip_write_mv  dip_clear_mv  select_lead_ps  CPU time
+======  ========  ============  ============  ============  ==============  ========
+tt      -1.17     145.4         91.3          1.57          241             86 s
+ss      -1.21     128.6         58.8          -1.25         337             90 s
+ff      0.39      163.9         132.2         18.5          175             80 s
+======  ========  ============  ============  ============  ==============  ========
 
-The three mismatch samples at ff give ``droop_mv`` from -0.46 to 0.18 mV, ``dip_write_mv`` from
-92.7 to 94.3 mV and ``dip_clear_mv`` from 7.8 to 10.1 mV. The whole bench (ff and its three
-samples) took 156 CPU seconds, against 142 before the clear phase was added.
+About 45 s of each run is the set-up of the deck's transistors before the first time step, and
+the rest is the 13.5 ns transient. The testbench with PWL stand-ins for the phase, precharge and
+reset lines took 44 s at ff on the same netlists.
 
-The falling select kicks the Q-branch and foot nodes of the unread rows to -0.41 V at ff. They
-recover over the whole phase, and the clear's falling ``wwl_a`` leaves the bypass nodes at
--0.2 to -0.26 V for the phases after it. In the droop phase those bypass nodes draw the lower half
-bitline 0.12 mV below ``vvdd`` by the end of the phase at ff, which is why ``droop_mv`` is
-positive there and negative at tt and ss. The write phase also starts with row 5's bypass node at
--0.2 V instead of 0 V, and the launch at 0.2 ns brings its select closer to the end of precharge.
-With the launch at 0.1 ns the write dip at ff is 65.9 mV and the clear dip 4.9 mV.
+The three mismatch samples at ff give ``droop_mv`` from 0.40 to 0.55 mV, ``dip_write_mv`` from
+118.5 to 133.8 mV and ``dip_clear_mv`` from 11.8 to 20.1 mV, so the write dip keeps 16 mV of the
+150 mV row in its worst sample. The bench as CI runs it (``--samples 3`` at ff, four runs with
+the nominal one) took 313 CPU seconds, against 156 with the stand-ins. These times were taken
+with other simulations on the machine.
 
-The stand-in phase line opens 0.5 ns into the phase at every corner, so at ff the selects settle
-261 ps before the first wordline reaches 50 %, where the pattern testbench measures 119.8 ps for
-the macro's own phase generator. With the phase line at 0.39 ns (about 150 ps of setup at ff) the
-write dip at ff is 170.6 mV, over the 150 mV limit, and the clear dip 34.6 mV. The figures above
-are therefore not yet at the earliest phase that the design allows.
+We read every cycle's waveforms at ff (``rwl``, ``wwl_a``, ``wwl_a_n``, ``wd_a5``, ``pch_a_n``,
+both half bitlines and the stack nodes of rows 4, 5 and 12).
 
-Note that the largest excursion of the clear phase lies before the window. At ff the falling
-select pulls the upper half bitline 94 mV below ``vvdd`` through row 5's stack while precharge is
-still on, and precharge restores it before the read wordline rises.
+- In every cycle ``wwl_a_n`` settles about 0.49 ns after the clock edge, and ``pch_a_n`` crosses 90 %
+  about 0.05 ns later. Precharge therefore releases just as the select settles, and the
+  wordlines reach 50 % 0.175 ns after the select (0.34 ns at ss).
+- Cycle 3 gives the write dip. The falling ``wwl_a_n`` kicks the foot node and the Q-branch node
+  of every row to about -0.45 V. ``wwl_a`` opens 0.15 ns later, with row 5's foot node still at
+  -0.38 V. The bypass select joins it to the bypass node, which ``wd_a5`` holds on the bitline,
+  and the written 1 turns on row 5's Q-branch data device onto its own node at -0.36 V. Both
+  nodes are refilled from the upper half bitline, which falls to 1.768 V 0.25 ns after ``wwl_a``
+  opens, and the keeper then restores about 90 mV a ns. The Q-branch nodes of the other rows
+  are still at -0.3 V 0.4 ns after ``wwl_a`` opens, so their data devices, whose gates are at
+  0 V, stay weakly on. The lower half, which holds no written row, falls 39 mV through them.
+- Cycle 2 reads all rows. The select rises as precharge releases, and it and the 16 read
+  wordlines lift the upper half, simulated with its extracted coupling to those lines, to
+  2.064 V (``overshoot_mv``). It is drawn back to 1.908 V by the end of the cycle. The lower
+  half, whose estimated wiring is all to ground, peaks at 1.93 V and ends 0.4 mV below ``vvdd`` at ff, and above it at tt and ss.
+- Cycle 1 clears row 5. The falling select kicks row 5's stack while precharge releases and
+  pulls the upper half to 1.840 V before the window opens. Inside the window the upper half
+  falls to 1.8815 V 0.23 ns after the read wordline, and the keeper restores it to 1.894 V by
+  the end of the cycle.
+- ``rd_a`` stays low in all three cycles.
+
+With the pins at the clock edge (``--at tlaunch_ns=0``) at ff, the select settles about 0.25 ns
+before precharge releases and 0.375 ns before the wordlines, and the write dip is 59.9 mV and the
+clear dip 5.3 mV. The latest launch is therefore the worst case for both dips.
 
 Stack testbench
 ---------------
