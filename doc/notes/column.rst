@@ -92,8 +92,8 @@ ss      -1.21     128.6         58.8          -1.25         337             90 s
 ff      0.39      163.9         132.2         18.5          175             80 s
 ======  ========  ============  ============  ============  ==============  ========
 
-About 45 s of each run is the set-up of the deck's transistors before the first time step, and
-the rest is the 13.5 ns transient. The testbench with PWL stand-ins for the phase, precharge and
+About 37 s of each run is the set-up of the deck's transistors and the operating point, before
+the first time step, and the rest is the 13.5 ns transient, so the runs stay above a minute. The testbench with PWL stand-ins for the phase, precharge and
 reset lines took 44 s at ff on the same netlists.
 
 The three mismatch samples at ff give ``droop_mv`` from 0.40 to 0.55 mV, ``dip_write_mv`` from
