@@ -183,10 +183,12 @@ Select edge kicks the stack nodes
    half bitline with no set bit sagged by 40 mV. A read leaves the Q branch and foot nodes at
    0 V. When ``wwl_a_n`` falls, the select's channel charge pushes both floating nodes to about
    -0.5 V, so every data device at 0 turns weakly on and drains the bitline for nanoseconds.
-   The bench had released precharge at 0.3 ns, before the select settled at about 0.35 ns. We
-   now end precharge with ``ph_a`` at 0.5 ns, after the select has settled, as the phase order
-   of the macro requires. The dip fell to 87 mV, and 17 to 19 mV of sag remains on the other
-   half. The phase generator must keep precharge on until the selects have settled.
+   The bench had released precharge at 0.3 ns, before the select settled at about 0.35 ns.
+   Ending precharge with a stand-in ``ph_a`` at 0.5 ns, after the select had settled, brought
+   the dip to 87 mV, with 17 to 19 mV of sag on the other half. The phase generator must keep
+   precharge on until the selects have settled. Driven by ``mrf_phase``, the droop testbench
+   now finds the select settled only about 0.05 ns before precharge releases at ff, and the
+   write dip there is 132 mV.
 
 Droop read against the wrong level
    The first droop deck took the bitline's own level at precharge release as its reference.
