@@ -12,8 +12,6 @@ import stages  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 LAUNCH_NS = 0.2     # pins change this long after their clock edge, as in the wtr deck
-STACK_PHASE_NS = 1.5  # where the stack bench puts the phase edge
-STACK_CLOSE_NS = 12.0
 
 
 class BenchError(Exception):
@@ -138,16 +136,17 @@ def main():
     figures["wordline"] = stages.wordline(
         block("wordline", {**common, "PH_SLEW_NS": f"{figures['phase']['phase_slew_ns']:.4f}"}, folder), vdd)
     wordline = figures["wordline"]
-    precharge_lead = figures["phase"]["precharge_off_ns"] - figures["phase"]["phase_a_ns"]
+    precharge_lag = figures["phase"]["precharge_off_ns"] - figures["phase"]["phase_a_ns"]
     figures["stack"] = stages.stack(block("stack", {
         **common,
-        "RWL_NS": f"{STACK_PHASE_NS + wordline['rwl_ns']:.4f}", "RWL_SLEW_NS": f"{wordline['rwl_slew_ns']:.4f}",
-        "WWL_NS": f"{STACK_PHASE_NS + wordline['wwl_ns']:.4f}", "WWL_SLEW_NS": f"{wordline['wwl_slew_ns']:.4f}",
-        "PCH_NS": f"{STACK_PHASE_NS + precharge_lead:.4f}",
-        "PCH_SLEW_NS": f"{figures['phase']['precharge_slew_ns']:.4f}",
-    }, folder), vdd, STACK_CLOSE_NS)
-    # the latch sees the bypass bitline's own fall at 2 ns and again at 6 ns
-    fall = stages.bitline_fall(stages.load(folder / "stack" / "stack.raw"), "bl_bypass", vdd, 2.0, 0.8, 1.9)
+        "RWL_LAG_NS": f"{wordline['rwl_ns']:.4f}", "RWL_SLEW_NS": f"{wordline['rwl_slew_ns']:.4f}",
+        "WWL_LAG_NS": f"{wordline['wwl_ns']:.4f}", "WWL_SLEW_NS": f"{wordline['wwl_slew_ns']:.4f}",
+        "PCH_LAG_NS": f"{precharge_lag:.4f}", "PCH_SLEW_NS": f"{figures['phase']['precharge_slew_ns']:.4f}",
+    }, folder), vdd)
+    # the latch sees the slower half bitline's own fall at 2 ns and again at 6 ns
+    top, bottom = stages.STACK_BITLINES
+    slower = bottom if figures["stack"]["bypass_bottom_ns"] > figures["stack"]["bypass_top_ns"] else top
+    fall = stages.bitline_fall(stages.load(folder / "stack" / "stack.raw"), slower, vdd, 2.0, 0.8, 1.9)
     figures["latch"] = stages.latch(block("latch", {
         **common,
         "BL_FALL": "\n".join(f"+ {t:.5e} {v:.5f}" for t, v in fall),

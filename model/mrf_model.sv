@@ -99,7 +99,8 @@ module mrf_model_port #(
     always @(pull_bypass_bot) bypass_bot_late <= #(t_bypass_ns) pull_bypass_bot;
     always @(pull_stored_top) stored_top_late <= #(t_stored_ns) pull_stored_top;
     always @(pull_stored_bot) stored_bot_late <= #(t_stored_ns) pull_stored_bot;
-    always @(pch) pch_late <= #(t_precharge_ns) pch;
+    // only the restore waits, the precharge lets go with the phase
+    always @(pch) pch_late <= #(pch ? t_precharge_ns : 0.0) pch;
 
     // HALF BITLINES
     // precharge wins, a discharged line stays low until the next precharge

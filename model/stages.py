@@ -140,17 +140,29 @@ def wordline(vectors, vdd):
     }
 
 
-def stack(vectors, vdd, close_ns):
-    covers(vectors, close_ns + 1.5)
-    open_bypass = max(edge(vectors, "rwl", vdd, True), edge(vectors, "wwl", vdd, True))
-    open_stored = edge(vectors, "rwl", vdd, True)
+# the half bitline of the drawn half column (row 3) and that of the other half (row 11)
+STACK_BITLINES = ("xcol.xh.bl_a_top", "xcol.bl_a_bot")
+
+
+def stack(vectors, vdd, bypass_ns=3.0, close_ns=12.0, stored_ns=14.0, stop_ns=17.0):
+    covers(vectors, stop_ns)
+    top, bottom = STACK_BITLINES
+    open_bypass = max(edge(vectors, "rwl", vdd, True, bypass_ns), edge(vectors, "wwl", vdd, True, bypass_ns))
+    open_stored = edge(vectors, "rwl", vdd, True, stored_ns)
     restore = edge(vectors, "pch_n", vdd, False, close_ns)
+    bypass = {name: (edge(vectors, name, vdd, False, bypass_ns) - open_bypass) / NS for name in STACK_BITLINES}
+    stored = {name: (edge(vectors, name, vdd, False, stored_ns) - open_stored) / NS for name in STACK_BITLINES}
+    slower = max(STACK_BITLINES, key=lambda name: bypass[name])
     return {
-        "bypass_ns": (edge(vectors, "bl_bypass", vdd, False) - open_bypass) / NS,
-        "stored_ns": (edge(vectors, "bl_stored", vdd, False) - open_stored) / NS,
-        "bitline_slew_ns": transition_ns(vectors, "bl_bypass", vdd, False),
-        "precharge_ns": (max(edge(vectors, "bl_bypass", vdd, True, close_ns, 0.9),
-                             edge(vectors, "bl_stored", vdd, True, close_ns, 0.9)) - restore) / NS,
+        "bypass_ns": bypass[slower],
+        "bypass_top_ns": bypass[top],
+        "bypass_bottom_ns": bypass[bottom],
+        "stored_ns": max(stored.values()),
+        "stored_top_ns": stored[top],
+        "stored_bottom_ns": stored[bottom],
+        "bitline_slew_ns": transition_ns(vectors, slower, vdd, False, bypass_ns),
+        "precharge_ns": (max(edge(vectors, name, vdd, True, close_ns, 0.9) for name in STACK_BITLINES)
+                         - restore) / NS,
         "bitline_pj": energy_pj(vectors, "i(vcore)", vdd, close_ns, close_ns + 1.5) / 2,
     }
 

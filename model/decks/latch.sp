@@ -2,6 +2,7 @@
 
 .include @HEADER@
 .include @NETLIST@
+.include @STDCELLS@
 
 * PARAMETERS
 * The half bitline falls as the read stack bench's bypass bitline fell, and the reset has the
@@ -13,10 +14,11 @@
 .param trelease_ns=8.0       $ rel falls, after a second fall of bl_top at 6 ns
 .param cload_rd=10f
 .param tedge_ns=0.08
+.param rsource=100
+.param hdr_share=0.0625      $ one column of 16
 
 * SOURCES
 vsupply vpwr 0 {vdd}
-vcore vvdd 0 {vdd}
 vbl bl_top 0 pwl(0 {vdd}
 @BL_FALL@
 + {(trestore_ns - tedge_ns/2)*1e-9} @BL_LOW@ {(trestore_ns + tedge_ns/2)*1e-9} {vdd}
@@ -27,6 +29,18 @@ vrst rst 0 pwl(0 {vdd} {(1.0 - trst_slew_ns/2)*1e-9} {vdd} {(1.0 + trst_slew_ns/
 + {(treset_ns + 0.5 - trst_slew_ns/2)*1e-9} {vdd} {(treset_ns + 0.5 + trst_slew_ns/2)*1e-9} 0)
 vrel rel 0 pwl(0 {vdd} {(trelease_ns - tedge_ns/2)*1e-9} {vdd} {(trelease_ns + tedge_ns/2)*1e-9} 0)
 vground vss 0 0
+
+* header share
+* vvdd comes from a sixteenth of mrf_hdr, every segment on and the discharge off, as in the wtr
+* deck. vcore feeds the share alone, so its current is the block's.
+vcore vcore 0 {vdd}
+ven_n en_n_source 0 0
+ren_n en_n_source en_n_pin {rsource}
+xen_nbuf en_n_pin vss vss vpwr vpwr en_n sky130_fd_sc_hd__buf_2
+vdis dis_source 0 0
+rdis dis_source dis_pin {rsource}
+xdisbuf dis_pin vss vss vpwr vpwr dis sky130_fd_sc_hd__buf_2
+xhdr en_n en_n en_n en_n dis vcore vvdd vss mrf_hdr m={hdr_share}
 
 * DEVICE UNDER TEST
 * The latch of port A inside the drawn half column, set from bl_a_bot, its port. The schematic has
@@ -41,8 +55,9 @@ xhalf vss vss vss vss vss vss vss vss vss vss vss vss idle_n idle_n idle_n idle_
 crd rd vss {cload_rd}
 crd_b rd_b vss {cload_rd}
 
-* the schematic latch beside it, for comparison
-xlatch bl_top vvdd rst rel rd_schematic vvdd vpwr vss mrf_latch
+* the schematic latch beside it, for comparison, on a share of its own
+xhdr_schematic en_n en_n en_n en_n dis vcore vvdd_schematic vss mrf_hdr m={hdr_share}
+xlatch bl_top vvdd_schematic rst rel rd_schematic vvdd_schematic vpwr vss mrf_latch
 crd_schematic rd_schematic vss {cload_rd}
 .ic v(xlatch.x)=0 v(xlatch.hold)={vdd}
 

@@ -14,11 +14,11 @@
 .param cwire_phase=42f
 .param cwire_pch=32.1f
 .param cwire_rst=36.6f
+.param hdr_share=0.0625   $ one column of 16
 .csparam vhalf={vdd/2}
 
 * SOURCES
 vsupply vpwr 0 {vdd}
-vcore vvdd 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} {(tstart_ns - tedge_ns/2)*1e-9} {tedge_ns*1e-9} {tedge_ns*1e-9}
 + {(tclk_ns/2 - tedge_ns)*1e-9} {tclk_ns*1e-9})
 rclk clk_source clk_pin {rsource}
@@ -26,6 +26,18 @@ vrun run 0 {vdd}
 vrel rel 0 {vdd}
 vclamp clamp 0 0
 vground vss 0 0
+
+* header share
+* vvdd comes from a sixteenth of mrf_hdr, every segment on and the discharge off, as in the wtr
+* deck. vcore feeds the share alone, so its current is the block's.
+vcore vcore 0 {vdd}
+ven_n en_n_source 0 0
+ren_n en_n_source en_n_pin {rsource}
+xen_nbuf en_n_pin vss vss vpwr vpwr en_n sky130_fd_sc_hd__buf_2
+vdis dis_source 0 0
+rdis dis_source dis_pin {rsource}
+xdisbuf dis_pin vss vss vpwr vpwr dis sky130_fd_sc_hd__buf_2
+xhdr en_n en_n en_n en_n dis vcore vvdd vss mrf_hdr m={hdr_share}
 
 * DEVICE UNDER TEST
 xphase clk_pin run rel clamp ph_a ph_b pch_a_n pch_b_n rst_a rst_b vvdd vpwr vss mrf_phase
