@@ -11,7 +11,7 @@ import stages  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
-LAUNCH_NS = 0.2     # pins change this long after their clock edge, as in the wtr deck
+LAUNCH_NS = 0.0  # write data of the timed cycle, after its clock edge, as in the wtr deck
 
 
 class BenchError(Exception):

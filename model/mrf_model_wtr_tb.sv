@@ -8,7 +8,8 @@
 module mrf_model_wtr_tb;
 
     localparam real TCLK_NS = 5.0;
-    localparam real TLAUNCH_NS = 0.2;
+    localparam real TLAUNCH_NS = 0.0;       // cycles 1 to 5, the earliest pin change
+    localparam real TLAUNCH_LATE_NS = 0.2;  // cycle 6, the latest
     localparam int  WAKE_CYCLES = 4;
 
     logic        clk = 1'b0, rst_n = 1'b0, sleep = 1'b0;
@@ -22,16 +23,16 @@ module mrf_model_wtr_tb;
 
     always #(TCLK_NS / 2) clk = !clk;
 
-    // CYCLES 0 TO 5
+    // CYCLES 0 TO 6
     // Column 0 is read. Every column is written, as the wtr deck writes the whole row.
     task automatic cycle(input logic write, input logic [15:0] data, input logic [15:0] read,
-                         input logic expect_rd);
+                         input logic expect_rd, input real launch_ns = TLAUNCH_NS);
         @(posedge clk);
-        #(TLAUNCH_NS);
+        #(launch_ns);
         we_a = {16{write}};
         wd_a = data;
         re_a = read;
-        #(TCLK_NS / 2 - TLAUNCH_NS - 0.001);
+        #(TCLK_NS / 2 - launch_ns - 0.001);
         if (rd_a[0] !== expect_rd) begin
             errors++;
             $display("rd_a[0] = %b at %0.3f ns, expected %b", rd_a[0], $realtime, expect_rd);
@@ -49,6 +50,7 @@ module mrf_model_wtr_tb;
         cycle(1'b0, 16'h0000, 16'h0800, 1'b1);
         cycle(1'b1, 16'h0000, 16'h0008, 1'b0);
         cycle(1'b0, 16'h0000, 16'h0808, 1'b0);
+        cycle(1'b1, 16'h0008, 16'h0008, 1'b1, TLAUNCH_LATE_NS);
         $finish;
     end
 

@@ -1,4 +1,4 @@
-* Set-dominant latch and its output gate into 10 fF: set by a falling half bitline, reset, released
+* Set-dominant latch and its output gate into the pin and its route: set by a falling half bitline, reset, released
 
 .include @HEADER@
 .include @NETLIST@
@@ -12,7 +12,8 @@
 .param trestore_ns=4.0       $ bl_top back high
 .param treset_ns=5.0         $ reset pulse of 0.5 ns
 .param trelease_ns=8.0       $ rel falls, after a second fall of bl_top at 6 ns
-.param cload_rd=10f
+.param cload_rd=10f          $ pin load
+.param cwire_rd=11.2f        $ route to the macro edge, as mrf_col carries it
 .param tedge_ns=0.08
 .param rsource=100
 .param hdr_share=0.0625      $ one column of 16
@@ -52,13 +53,13 @@ xhalf vss vss vss vss vss vss vss vss vss vss vss vss idle_n idle_n idle_n idle_
 + idle_n vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss idle_n idle_n idle_n idle_n
 + idle_n idle_n idle_n idle_n vss vss vss vss vss vss vss vss bl_top vvdd pch_n vss rst vss rel rd
 + rd_b vvdd vpwr vss mrf_halfcol
-crd rd vss {cload_rd}
-crd_b rd_b vss {cload_rd}
+crd rd vss {cload_rd + cwire_rd}
+crd_b rd_b vss {cload_rd + cwire_rd}
 
 * the schematic latch beside it, for comparison, on a share of its own
 xhdr_schematic en_n en_n en_n en_n dis vcore vvdd_schematic vss mrf_hdr m={hdr_share}
 xlatch bl_top vvdd_schematic rst rel rd_schematic vvdd_schematic vpwr vss mrf_latch
-crd_schematic rd_schematic vss {cload_rd}
+crd_schematic rd_schematic vss {cload_rd + cwire_rd}
 .ic v(xlatch.x)=0 v(xlatch.hold)={vdd}
 
 .control

@@ -21,7 +21,7 @@
 .param tedge_ns=0.08
 .param rsource=100
 .param hdr_share=0.0625      $ one column of 16
-.param cload_rd=10f
+.param cload_rd=10f          $ pin load, mrf_col carries the route
 
 * SOURCES
 vsupply vpwr 0 {vdd}
