@@ -88,6 +88,50 @@ def wtr_deck(common):
     return "\n".join(out) + "\n"
 
 
+def subcircuit(text, name):
+    """The instance lines of one subcircuit, continuation lines joined, each split into words."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name
+            if inside:
+                lines.append(words)
+        elif keyword == ".ends":
+            if inside:
+                return lines
+        elif inside and keyword == "+":
+            lines[-1].extend(words[1:])
+        elif inside:
+            lines.append(words)
+    raise BenchError(f"no subcircuit {name} in the netlist")
+
+
+def drawn_bitline(text, port="a", rows=8):
+    """The net of the drawn half column's own half bitline of a port. Its name is bl_<port>_top
+    where the layout matches its schematic; otherwise it is found as the one net that the bypass
+    data devices of all rows share (the devices gated by wd_<port>0 to wd_<port>7)."""
+    lines = subcircuit(text, "mrf_halfcol")
+    nets = {word.lower() for words in lines[1:] for word in words[1:] if "=" not in word}
+    if f"bl_{port}_top" in nets:
+        return f"bl_{port}_top"
+    shared = None
+    for row in range(rows):
+        terminals = set()
+        for words in lines[1:]:
+            if words[0][0].lower() in "xm" and len(words) > 4 and words[2].lower() == f"wd_{port}{row}":
+                terminals.update((words[1].lower(), words[3].lower()))
+        if not terminals:
+            raise BenchError(f"no device of mrf_halfcol is gated by wd_{port}{row}")
+        shared = terminals if shared is None else shared & terminals
+    if len(shared) != 1:
+        raise BenchError(f"the bypass data devices of mrf_halfcol share {len(shared)} nets, not one")
+    return shared.pop()
+
+
 def printed(log, name):
     values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
     if len(values) != 1:
@@ -139,6 +183,7 @@ def main():
     precharge_lag = figures["phase"]["precharge_off_ns"] - figures["phase"]["phase_a_ns"]
     figures["stack"] = stages.stack(block("stack", {
         **common,
+        "BL_TOP": drawn_bitline(Path(common["NETLIST"]).read_text(errors="replace")),
         "RWL_LAG_NS": f"{wordline['rwl_ns']:.4f}", "RWL_SLEW_NS": f"{wordline['rwl_slew_ns']:.4f}",
         "WWL_LAG_NS": f"{wordline['wwl_ns']:.4f}", "WWL_SLEW_NS": f"{wordline['wwl_slew_ns']:.4f}",
         "PCH_LAG_NS": f"{precharge_lag:.4f}", "PCH_SLEW_NS": f"{figures['phase']['precharge_slew_ns']:.4f}",

@@ -141,7 +141,7 @@ def wordline(vectors, vdd):
 
 
 # the half bitline of the drawn half column (row 3) and that of the other half (row 11)
-STACK_BITLINES = ("xcol.xh.bl_a_top", "xcol.bl_a_bot")
+STACK_BITLINES = ("bl_top", "bl_bottom")
 
 
 def stack(vectors, vdd, bypass_ns=3.0, close_ns=12.0, stored_ns=14.0, stop_ns=17.0):

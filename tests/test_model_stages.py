@@ -91,8 +91,8 @@ def stack_vectors(rwl_ns, wwl_ns, top_ns, bottom_ns):
         "v(rwl)": ramp(time, rwl_ns) - ramp(time, 12.0) + ramp(time, 14.2),
         "v(wwl)": ramp(time, 1.2) - ramp(time, 2.0) + ramp(time, wwl_ns) - ramp(time, 12.0),
         "v(pch_n)": ramp(time, 3.1) - ramp(time, 12.2) + ramp(time, 14.1),
-        "v(xcol.xh.bl_a_top)": bitline(time, top_ns, top_ns + 11.0 + 0.3),
-        "v(xcol.bl_a_bot)": bitline(time, bottom_ns, bottom_ns + 11.0 + 0.3),
+        "bl_top": bitline(time, top_ns, top_ns + 11.0 + 0.3),
+        "bl_bottom": bitline(time, bottom_ns, bottom_ns + 11.0 + 0.3),
         "i(vcore)": np.full_like(time, -1e-4),
     }
 
@@ -112,10 +112,10 @@ def test_bypass_from_the_later_wordline_to_the_later_bitline(rwl_ns, wwl_ns, top
 def test_slew_of_the_later_bitline():
     vectors = stack_vectors(3.2, 3.2, 3.5, 3.45)
     time = vectors["time"]
-    vectors["v(xcol.bl_a_bot)"] = (ramp(time, 3.45, False, 0.2) + ramp(time, 12.5, True, 0.2)
+    vectors["bl_bottom"] = (ramp(time, 3.45, False, 0.2) + ramp(time, 12.5, True, 0.2)
                                    - ramp(time, 14.75, True, 0.2))
     assert stages.stack(vectors, VDD)["bitline_slew_ns"] == pytest.approx(0.4, abs=2e-3)
-    vectors["v(xcol.bl_a_bot)"] = (ramp(time, 3.6, False, 0.2) + ramp(time, 12.5, True, 0.2)
+    vectors["bl_bottom"] = (ramp(time, 3.6, False, 0.2) + ramp(time, 12.5, True, 0.2)
                                    - ramp(time, 14.75, True, 0.2))
     figures = stages.stack(vectors, VDD)
     assert figures["bypass_ns"] == pytest.approx(0.4, abs=2e-3)
@@ -125,7 +125,7 @@ def test_slew_of_the_later_bitline():
 def test_stack_fails_when_a_bitline_never_falls():
     for name in stages.STACK_BITLINES:
         vectors = stack_vectors(3.2, 3.2, 3.5, 3.5)
-        vectors[f"v({name})"] = np.full_like(vectors["time"], VDD)
+        vectors[name] = np.full_like(vectors["time"], VDD)
         with pytest.raises(stages.StageError):
             stages.stack(vectors, VDD)
 
@@ -135,6 +135,29 @@ def test_stack_fails_on_a_short_run():
     short = vectors["time"] < 16e-9
     with pytest.raises(stages.StageError):
         stages.stack({name: values[short] for name, values in vectors.items()}, VDD)
+
+
+# DRAWN HALF BITLINE
+# Found by name where the layout matches its schematic, else as the net that the bypass data
+# devices of all eight rows share, whichever terminal of each device it is on.
+
+def test_drawn_bitline_by_name():
+    assert characterise.drawn_bitline((CASES / "halfcol_named.spice").read_text()) == "bl_a_top"
+
+
+def test_drawn_bitline_by_structure():
+    assert characterise.drawn_bitline((CASES / "halfcol_unnamed.spice").read_text()) == "net_n3_04_13_65"
+
+
+@pytest.mark.parametrize("case", ["halfcol_row_missing.spice", "halfcol_two_shared.spice", "no_halfcol.spice"])
+def test_drawn_bitline_not_found_fails(case):
+    with pytest.raises(characterise.BenchError):
+        characterise.drawn_bitline((CASES / case).read_text())
+
+
+def test_drawn_bitline_of_an_empty_netlist_fails():
+    with pytest.raises(characterise.BenchError):
+        characterise.drawn_bitline("")
 
 
 # MODEL EQUATIONS

@@ -70,8 +70,10 @@ vrel rel 0 {vdd}
 * DEVICE UNDER TEST
 * Row 3 lies on the drawn half column's own bitline, row 11 on the other half's, as in the wtr
 * deck. The cells start at random and phase 0 clears them, because the drawn half column takes
-* no .ic: under a planted schematic fault its inner nets lose their names. Port B is idle with
-* its bitlines precharged and its latch reset.
+* no .ic: where the layout does not match its schematic (a planted schematic fault, or a cell
+* changed and not yet drawn), its inner nets lose their names. For the same reason the drawn
+* half bitline is probed by the net that the script finds in the extraction. Port B is idle
+* with its bitlines precharged and its latch reset.
 xcol vvdd vpwr vss wwl wwl_n vss vvdd vss vss vss wd vss vss vss vss vss vss vss wd vss vss vss vss
 + vvdd vvdd vvdd wd_n vvdd vvdd vvdd vvdd vvdd vvdd vvdd wd_n vvdd vvdd vvdd vvdd
 + vss vss vss rwl vss vss vss vss vss vss vss rwl vss vss vss vss
@@ -85,6 +87,8 @@ crd_b rd_b vss {cload_rd}
 .control
 set num_threads=1
 tran 5p 17n 0 20p
-write @RAW@ v(rwl) v(wwl) v(pch_n) v(xcol.xh.bl_a_top) v(xcol.bl_a_bot) v(vvdd) i(vcore)
+let bl_top = v(xcol.xh.@BL_TOP@)
+let bl_bottom = v(xcol.bl_a_bot)
+write @RAW@ v(rwl) v(wwl) v(pch_n) bl_top bl_bottom v(vvdd) i(vcore)
 .endc
 .end
