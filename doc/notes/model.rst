@@ -23,7 +23,8 @@ driver enables   pin + t_enable                               ``t_enable_ns``
 rwl, wwl         (enable and phase) + t_wordline              ``t_wordline_ns``
 bypass bitline   last of wd, wwl and rwl + t_bypass           ``t_bypass_ns``
 stored bitline   rwl (cell at 1, wwl_n high) + t_stored       ``t_stored_ns``
-precharge        phase falls, bitline high after t_precharge  ``t_precharge_ns``
+precharge off    phase rises                                  none
+precharge on     phase falls, bitline high after t_precharge  ``t_precharge_ns``
 rd rises         half bitline falls + t_latch                 ``t_latch_ns``
 rd falls         clk edge + t_reset + t_latch_reset           ``t_reset_ns``, ``t_latch_reset_ns``
 rd released      rel + t_release                              ``t_release_ns``
@@ -33,8 +34,13 @@ The write-to-read of the wtr stimulus is therefore
 
     wtr = max(t_launch + t_data, t_phase_a + t_wordline) + t_bypass + t_latch - t_launch
 
-with t_launch = 0.2 ns. The bench checks that the model's simulated figure equals this sum
-within 2 ps. The end-to-end figure is never a parameter.
+with t_launch = 0, because the timed cycle changes its pins at the clock edge as the wtr deck
+does, so the figure is also the time from clk to rd. The bench checks that the model's simulated
+figure equals this sum within 2 ps. The end-to-end figure is never a parameter. Only the restore
+is delayed by t_precharge, so the restore time does not enter the read (the tests run the model
+with t_precharge of 0.34, 0.45 and 0.60 ns and get the same write-to-read). The stimulus ends
+with a cycle whose pins change 0.2 ns after the edge, the latest that the pins allow, which is
+checked for its read but not timed.
 
 The header part steps ``seg_on`` from ``hdr_en_n`` (segment 0 after ``t_segment_ns``, segments 1
 to 3 after ``t_segment_slow_ns``), moves ``vvdd`` toward the supply or toward 0 V with the time
@@ -53,6 +59,13 @@ Block benches
 raw files with ``model/stages.py``. Pins have the wtr bench's edges (80 ps behind 100 Ohm) and
 its wire loads. Delays run from 50 % to 50 % of the supply, as the wtr deck's ``delay_ns`` does.
 
+Every deck but the header's takes vvdd through the same one-column share of ``mrf_hdr`` as the
+wtr deck (``m`` of 0.0625, every segment on, the discharge off, both driven through buf_2 cells
+on the always-on supply). Each share carries only the load that its own block puts on vvdd in a
+column, so a deck sees the drop that its block causes and not the drop of the blocks that switch
+beside it. Energies are read from the source that feeds the share, or from zero-volt sources
+between vvdd and each path.
+
 * ``phase``: ``mrf_phase`` from ``clk``, each phase line loaded by 32 ``mrf_wldrv`` inputs and
   42 fF, each precharge line by 32 ``mrf_pch`` and 32.1 fF, each reset line by 16 ``mrf_latch``
   and 36.6 fF. Gives the phase edges, the precharge and reset edges, their slews, and the idle
@@ -63,19 +76,28 @@ its wire loads. Delays run from 50 % to 50 % of the supply, as the wtr deck's ``
   ``t_enable`` the latest of the four enable edges.
 * ``wordline``: ``mrf_wldrv`` from a phase edge of the measured slew into a row's rwl (16 feet,
   46.7 fF) and a column's wwl (16 cells, 41 fF). ``t_wordline`` is the later of the two.
-* ``stack``: two half bitlines of eight ``mrf_cell``, their ``mrf_pch``, a latch input and
-  11.2 fF, one read through the bypass and one from a stored 1. The wordlines and the precharge
-  line rise as the two benches above measured them and stay open 10 ns, so that a slow discharge
-  still gives a finite delay.
-* ``latch``: the drawn half column, whose latch of port A is set from ``bl_a_bot`` with the
-  bitline fall of the stack bench, then reset and released, into 10 fF. The schematic latch runs
-  beside it and prints ``latch_latch_schematic_ns``. The schematic has no wiring on the latch's
-  inner nodes, which the extraction puts at 2.4 fF on x, 1.35 fF on z and 2.05 fF on rd, and
-  at tt it reads 68 ps faster than the drawn latch.
+* ``stack``: one ``mrf_col``, whose top half is the drawn half column and whose bottom half comes
+  from the netlist, with 10 fF on rd beside the route that ``mrf_col`` carries. Phase 0 writes 0
+  into every row. Phase 1 writes a 1 into rows 3 (drawn half) and 11 (other half) while reading
+  both through the bypass, with the wordlines and the precharge placed as the two benches above
+  measured them, and stays open 10 ns, so that a slow discharge still gives a finite delay. Phase
+  2 reads the two stored 1s. ``t_bypass`` and ``t_stored`` are the later of the two half
+  bitlines, and ``t_precharge`` the later restore to 90 % of the supply.
+* ``latch``: the drawn half column, whose latch of port A is set from ``bl_a_bot`` with the fall
+  of the slower half bitline of the stack bench, then reset and released, into 10 fF of pin and
+  the 11.2 fF route. The schematic latch runs beside it on a share of its own and prints
+  ``latch_latch_schematic_ns``.
 * ``header``: a whole ``mrf_hdr`` driving 10 pF, woken in three steps 5 ns apart and put to sleep
   again, with one cell and one latch on their own always-on sources. Gives each step's peak
   current, the vvdd edges and the sleep current (header plus 256 cells and 32 latches, without
   the sequencer's cells).
+
+The drawn half column takes no ``.ic``, and its inner nets are not probed by name. Where the
+layout does not match its schematic (under a planted schematic fault, or while a cell has been
+changed and not yet drawn), the extraction loses the schematic's net names. ``characterise.py``
+therefore finds the drawn half bitline in ``$SIGNOFF_NETLIST`` as the one net that the bypass
+data devices of all eight rows share (the devices gated by ``wd_a0`` to ``wd_a7``), and the
+stack deck probes that net.
 
 The energy of a read phase is the idle energy plus one read enable and rwl and eight bitlines
 and latches. A write phase is the idle energy plus one row's data and sixteen columns' selects
@@ -84,60 +106,68 @@ and wwl.
 Results
 -------
 
-``signoff sim signoff/mrf.toml model --corner tt`` and ``--corner ss``. The model is summed from
-the block benches above (schematic cells, drawn latch), and the transistor figure is the wtr
-deck on the extracted half column.
+``signoff sim signoff/mrf.toml model --corner tt`` and ``--corner ss``, on the netlists in which
+the latch and the cell had been changed and the half column not yet redrawn (the extraction
+still holds the earlier latch, and the stack deck found the bitline by structure). The model is
+summed from the block benches above, and the transistor figure is the wtr deck on the extracted
+half column.
 
-========================  =======  =======
-Figure                    tt       ss
-========================  =======  =======
-t_phase_a                 0.635    0.823
-t_wordline                0.178    0.227
-t_bypass                  0.227    0.273
-t_latch                   0.289    0.439
-wtr_ns (model)            1.129    1.562
-transistor_wtr_ns         1.250    1.744
-wtr_error_pct             9.69     10.44
-CPU time of the bench     113 s    108 s
-========================  =======  =======
+=========================  =======  =======
+Figure                     tt       ss
+=========================  =======  =======
+t_phase_a                  0.660    0.862
+t_wordline                 0.185    0.239
+t_bypass, drawn half       0.254    0.309
+t_bypass, other half       0.252    0.305
+t_latch                    0.330    0.505
+wtr_ns (model)             1.429    1.915
+transistor_wtr_ns          1.487    1.997
+wtr_error_pct              3.88     4.08
+CPU time of the bench      179 s    195 s
+=========================  =======  =======
 
-Times are in ns. ``wtr_error_pct`` is the absolute difference over the transistor figure. About
-90 to 100 s of each run is the wtr deck.
+Times are in ns. ``wtr_error_pct`` is the absolute difference over the transistor figure. The
+block decks take 39 s and 32 s of CPU time and the wtr deck the rest. The model is within the
+5 % of ``model_agreement_tight`` at both corners, and the bitline stage at ss is 41 ps under its
+0.35 ns row.
 
-Copies of the bench's wtr deck with probes on the half column (ngspice, extracted half column)
-split the transistor read as follows, against the model's stages:
+A copy of the bench's wtr deck with a probe on the drawn half bitline (the net found above)
+splits the transistor read as follows, against the model's stages:
 
 ==========================  ===========  ===========  ===========  ===========
 Step, 50 % to 50 %          tt, deck     tt, model    ss, deck     ss, model
 ==========================  ===========  ===========  ===========  ===========
-clk to ph_a                 0.667        0.635        0.875        0.823
-ph_a to rwl_a3              0.194        0.178        0.254        0.227
-rwl_a3 to bl_a_top          0.273        0.227        0.329        0.273
-bl_a_top to rd_a            0.316        0.289        0.487        0.439
+clk to ph_a                 0.670        0.660        0.878        0.862
+ph_a to rwl_a3              0.193        0.185        0.252        0.239
+rwl_a3 to bl_a_top          0.275        0.254        0.331        0.309
+bl_a_top to rd_a            0.350        0.330        0.535        0.505
 ==========================  ===========  ===========  ===========  ===========
 
-Every stage of the model is 5 to 17 % fast. The block benches take vvdd from an ideal source,
-while the wtr deck feeds the column through a sixteenth of the header, whose vvdd sags to
-1.62 V at ss and 1.70 V at tt at the phase edge and stays about 70 mV and 55 mV low through the
-read. The bitline stage also differs because the stack bench's cells are schematic, whose
-bitline junctions are a quarter smaller than the drawn ones. Both gaps are left in the figure
-rather than corrected with a factor.
+Every stage of the model is still 1 to 8 % fast, and the bitline and latch stages carry most of
+the difference. In the wtr deck vvdd stands 45 to 70 mV below the supply at both corners from
+the data launch to the end of the read, because the phase generator, the data drivers, the
+wordline drivers and the column all draw on the one share at once, while each block deck loads
+its share with its own block only. The stack deck's wordlines and data reach the full supply,
+where the column's reach the sagging vvdd, so its stacks are stronger. Most of the drop during
+the latch stage comes from the wtr deck's stand-ins for the other 15 columns of row 3, whose
+bitlines are tied to vvdd. Their bypass stacks conduct about 1 mA from vvdd for as long as
+rwl_a3 is high. With those bitlines on a source of their own, a scratch copy of the deck read
+0.511 ns at ss (0.336 at tt) for the latch stage and 1.975 ns (1.471) in all, and the latch
+stage of the model came within 7 ps of it, while the bitline stage moved by less than 3 ps.
+Both gaps are left in the figure rather than corrected with a factor.
 
 Planted keeper fault
 --------------------
 
-With F2 applied (the keeper at L 0.15 instead of 1.0), a scratch copy of the bench at ss read
-``stack_bypass_ns`` 0.366 ns instead of 0.273 and ``latch_latch_ns`` 0.511 instead of 0.439, and
-the model's write-to-read came out 1.727 ns, still under the 2.0 ns row (the wtr deck, whose
-drawn half keeps its own keeper, read 1.764 ns). The bitline still falls all the way. The keeper
-fights only until the sense inverter flips, and the stack is strong enough to pass that point
-even against a minimum-length keeper, so the fault costs 0.17 ns and is not caught by
-``model_write_to_read``, which stays listed as a miss in ``signoff/pending``. The bitline stage
-is held to its 0.35 ns share of the write-to-read budget at ss by ``model_bitline_stage`` (0.273
-ns without the fault), and the same patch fails that row. Both are [[fault]] entries of
-``signoff/mrf.toml``, and CI judged them so. In a further scratch copy at ss with the keeper
-at L 0.15 and twice its width (0.84 um), the bypass stack no longer pulled the bitline through
-half the supply, and the bench stopped with that error.
+The fault F2 puts the keeper of the schematic ``mrf_pch`` at minimum length (L 0.15 instead of
+1.0). The drawn half column keeps its own keeper, so the fault reaches the model through the
+other half of the stack bench's column. With F2 applied to a scratch copy, the bench at ss read
+``stack_bypass_bottom_ns`` 0.412 ns against 0.310 on the drawn half, so ``model_bitline_stage``
+fails (0.35 ns). The latch, set by that slower fall, took 0.589 ns, and the model's
+write-to-read came out 2.102 ns, over the 2.0 ns of ``model_write_to_read``. The wtr deck,
+whose timed row lies on the drawn half, read 2.004 ns. The bitline still falls all the way. The
+keeper fights only until the sense inverter flips, and the stack is strong enough to pass that
+point even against a minimum-length keeper, so the fault is caught by its delay alone.
 
 Bench failures met
 ------------------
@@ -148,3 +178,6 @@ Bench failures met
   HSPICE compatibility as well as one thread.
 * At ss, ``ph_b`` fell after the end of the first phase deck, which was 13.1 ns long. The deck
   now runs to 14.5 ns.
+* The first stack deck on the drawn half column probed ``xcol.xh.bl_a_top`` by name and stopped
+  with no vector to write, once the latch and cell schematics had changed ahead of the layout.
+  The deck now probes the net that the script finds in the extraction.
