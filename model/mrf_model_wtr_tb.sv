@@ -8,7 +8,7 @@
 module mrf_model_wtr_tb;
 
     localparam real TCLK_NS = 5.0;
-    localparam real TLAUNCH_NS = 0.0;       // cycles 1 to 5, the earliest pin change
+    localparam real TLAUNCH_NS = 0.0;       // cycles 0 to 5, the earliest pin change
     localparam real TLAUNCH_LATE_NS = 0.2;  // cycle 6, the latest
     localparam int  WAKE_CYCLES = 4;
 
