@@ -2,14 +2,21 @@ set top mrf_halfcol
 set output build/layout/mrf_halfcol.gds
 set device_count 0
 array set device_origin {}
+array set implant_hints {PSDM {} NSDM {}}
 
 # FLOOR PLAN
-# Port A is drawn at x < 0 and port B is its mirror image. The periphery spans y = 0 to
-# periphery_height, and row 7 of the cells sits directly above it.
+# Port A is drawn at x < 0 and port B is its mirror image. The periphery spans y = bottom_y to
+# periphery_height, and row 7 of the cells sits directly above it. The output well stays 1.27 um
+# clear of the bottom edge, so the other half column may bring its own well up to that edge.
 set cell_height 4.65
 set periphery_height 14.95
 set column_top [expr {$periphery_height + 8 * $cell_height}]
 set edge 4.1
+set bottom_y 2.05
+set vvdd_low_line 4.2
+set rel_line 3.5
+set vdd_tap_y 4.9
+set bl_top_end_y 5.75
 
 # cell rows, from the cell's bottom rail
 set foot_y 0.95
@@ -63,11 +70,25 @@ proc via2 {x y} {
     rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
 # met2 stub from a pad to a met3 line, as wide as the vias where they nearly meet
 proc drop {x y line_y} {
     via1 $x $y
     wire m2 [expr {abs($line_y - $y) < 0.6 ? 0.28 : 0.14}] $x $y $x $line_y
     via2 $x $line_y
+}
+
+# Implant that Magic adds to what it generates, so that implants near the column edge reach
+# it and the seam with the next column leaves no gap
+proc implant {layer x1 y1 x2 y2} {
+    global implant_hints
+    box [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    lappend implant_hints($layer) {*}[box values]
 }
 
 proc tap {kind x y} {
@@ -104,6 +125,7 @@ proc device {kind w l x y pads {gate_to_pad ""}} {
             n {set generator sky130_fd_pr__nfet_01v8; set gate nfet}
             p {set generator sky130_fd_pr__pfet_01v8; set gate pfet}
             h {set generator sky130_fd_pr__pfet_01v8_hvt; set gate pfethvt}
+            l {set generator sky130_fd_pr__pfet_01v8_lvt; set gate pfetlvt}
         }
         load $name -quiet
         set p [sky130::${generator}_defaults]
@@ -296,6 +318,9 @@ proc rail {y} {
     foreach x {-3.7 -1.2 1.2 3.7} {
         tap p $x $y
     }
+    foreach s {-1 1} {
+        implant PSDM [expr {$s * 3.7}] [expr {$y - 0.27}] [expr {$s * $edge}] [expr {$y + 0.27}]
+    }
     via1 [expr {-$edge}] $y
     via1 $edge $y
 }
@@ -303,14 +328,14 @@ proc rail {y} {
 # PERIPHERY
 # From the cells down: precharge and keeper, the latch core, and the output stage on vdd at
 # the edge that meets the other half column. Each latch's set inputs sit side by side on
-# shared poly pads, bl_top at |x| 0.94 and bl_bot at 1.48, with the same via stack on each.
+# shared poly pads, bl_top at |x| 0.74 and bl_bot at 1.38, with the same via stack on each.
 proc periphery_port {s port} {
-    global periphery_height
+    global periphery_height vvdd_low_line rel_line vdd_tap_y bottom_y bl_top_end_y edge
     set X [list apply {{s v} {expr {$s * $v}}} $s]
     set pch_line [expr {$port eq "a" ? 13.4 : 12.75}]
     set rst_line [expr {$port eq "a" ? 8.2 : 7.55}]
     set x_bar_y 9.99
-    set x_lane 0.55
+    set x_lane 1.06
 
     # PRECHARGE AND KEEPER
     device n 0.42 0.15 [{*}$X 2.875] 14.3 b
@@ -338,8 +363,8 @@ proc periphery_port {s port} {
     stub [{*}$X 1.355] 12.25 13.07
     mcon [{*}$X 0.76] 12.25
     mcon [{*}$X 1.355] 12.25
-    wire m1 0.29 [{*}$X 0.76] 12.25 [{*}$X 2.51] 12.25
-    via1 [{*}$X 0.94] 12.25
+    wire m1 0.29 [{*}$X 0.62] 12.25 [{*}$X 2.51] 12.25
+    via1 [{*}$X 0.62] 12.25
     via1 [{*}$X 2.51] 12.25
     # sense pfet and keeper sources
     stub [{*}$X 2.65] 11.79 13.07
@@ -351,29 +376,38 @@ proc periphery_port {s port} {
     wire m1 0.29 [{*}$X 2.0] 12.75 [{*}$X 3.2] 12.75
 
     # LATCH CORE
-    foreach {x w y} {0.94 0.84 10.18 1.48 0.84 10.18 2.48 0.42 9.97 3.02 0.42 9.97 3.56 0.42 9.97} {
-        device p $w 0.15 [{*}$X $x] $y b
+    # The lvt set pfets sit side by side on x, each over its clear nfet, bl_top at |x| 0.74
+    # and bl_bot at 1.38. x rises between them on lane 1.06, so each set input takes its via
+    # 0.12 um outward from its pad, one the mirror image of the other.
+    foreach x {0.74 1.38} {
+        device l 1.68 0.35 [{*}$X $x] 10.6 b
     }
-    foreach x {0.94 1.48 2.48 3.02 3.56} {
+    foreach x {2.48 3.02 3.56} {
+        device p 0.42 0.15 [{*}$X $x] 9.97 b
+    }
+    foreach x {0.74 1.38 2.48 3.02 3.56} {
         device n 0.42 0.15 [{*}$X $x] 8.955 t
     }
-    uncontact [{*}$X 1.21] 8.955 0.42
+    implant PSDM [{*}$X 3.56] 9.635 [{*}$X $edge] 10.305
+    implant NSDM [{*}$X 3.56] 8.62 [{*}$X $edge] 9.29
+    uncontact [{*}$X 0.96] 8.955 0.42
+    uncontact [{*}$X 1.16] 8.955 0.42
     uncontact [{*}$X 2.75] 9.97 0.42
 
     # set inputs
-    foreach x {0.94 1.48} {
+    foreach {x via_x} {0.74 0.62 1.38 1.50} {
         mcon [{*}$X $x] 9.44
-        via1 [{*}$X $x] 9.44
+        via1 [{*}$X $via_x] 9.44
     }
     # pull-up contacts to vvdd, x and hold
-    foreach x {0.72 1.70} { stub [{*}$X $x] 10.6 11.79 ; mcon [{*}$X $x] 11.79 }
+    foreach x {0.42 1.70} { stub [{*}$X $x] 11.0 11.79 ; mcon [{*}$X $x] 11.79 }
     stub [{*}$X 3.29] 10.19 11.79
     mcon [{*}$X 3.29] 11.79
     stub [{*}$X 3.78] 10.19 11.33
     mcon [{*}$X 3.78] 11.33
     # x: pull-ups, the feedback gates and the lane to the output stage, on a bar over the
     # p row rather than above it, away from hold and the vvdd stubs
-    mcon [{*}$X 1.21] $x_bar_y
+    mcon [{*}$X 1.06] $x_bar_y
     mcon [{*}$X 2.26] $x_bar_y
     wire m1 0.23 [{*}$X $x_lane] $x_bar_y [{*}$X 3.56] $x_bar_y
     via1 [{*}$X $x_lane] $x_bar_y
@@ -393,70 +427,80 @@ proc periphery_port {s port} {
     mcon [{*}$X 3.02] 9.44
     drop [{*}$X 3.02] 9.44 $rst_line
     # n2
-    mcon [{*}$X 1.70] 8.955
+    mcon [{*}$X 1.60] 8.955
     mcon [{*}$X 2.75] 8.955
-    wire m1 0.29 [{*}$X 1.70] 8.955 [{*}$X 2.75] 8.955
-    # pull-down contacts: x to lane 0.4, vss to the rail of the channel
-    mcon [{*}$X 0.72] 8.955
-    wire m1 0.29 [{*}$X $x_lane] 8.955 [{*}$X 0.72] 8.955
+    wire m1 0.29 [{*}$X 1.60] 8.955 [{*}$X 2.75] 8.955
+    # pull-down contacts: x to its lane, vss to the rail of the channel
+    mcon [{*}$X 0.52] 8.955
+    wire m1 0.29 [{*}$X 0.52] 8.955 [{*}$X $x_lane] 8.955
     via1 [{*}$X $x_lane] 8.955
     foreach x {2.26 3.29} { stub [{*}$X $x] 7.99 8.8 ; mcon [{*}$X $x] 7.99 ; tap p [{*}$X $x] 7.99 }
     wire m2 0.14 [{*}$X $x_lane] 6.375 [{*}$X $x_lane] $x_bar_y
 
     # OUTPUT STAGE
-    foreach x {0.5 1.04 2.04} {
-        device n 0.84 0.15 [{*}$X $x] 7.07 b
+    # The nand stack runs vss, rel, nz, x, z from the centre out, so x lands on its pad from
+    # the lane above and z sits next to the output pair.
+    foreach x {0.5 1.04} {
+        device n 1.26 0.15 [{*}$X $x] 7.28 b
     }
+    device n 0.84 0.15 [{*}$X 2.04] 7.07 b
     device h 0.64 0.15 [{*}$X 0.5] 5.735 t
     device h 0.64 0.15 [{*}$X 1.04] 5.735 t
-    device h 2.5 0.15 [{*}$X 2.04] 4.805 t
-    uncontact [{*}$X 0.77] 7.07 0.84
+    device p 2.5 0.15 [{*}$X 2.04] 4.805 t
+    uncontact [{*}$X 0.77] 7.28 1.26
 
     # pull-down contacts: z, vss and rd
-    mcon [{*}$X 0.28] 7.07
-    wire m1 0.23 [{*}$X 0.28] 7.07 [{*}$X 2.04] 7.07
-    foreach x {1.26 1.82} { stub [{*}$X $x] 7.42 7.99 ; mcon [{*}$X $x] 7.99 }
-    tap p [{*}$X 1.26] 7.99
+    mcon [{*}$X 1.26] 7.0
+    wire m1 0.23 [{*}$X 1.26] 7.0 [{*}$X 2.04] 7.0
+    foreach x {0.28 1.82} { stub [{*}$X $x] 7.42 7.99 ; mcon [{*}$X $x] 7.99 }
     stub [{*}$X 2.26] 7.42 7.56
     mcon [{*}$X 2.26] 7.47
     wire m1 0.29 [{*}$X 2.26] 7.47 [{*}$X 2.6] 7.47
     via1 [{*}$X 2.6] 7.47
-    # gates: x from its lane, rel from its line, z from both drains
+    # gates: rel from its line, x from its lane, z from both drains
     mcon [{*}$X 0.5] 6.375
-    via1 [{*}$X $x_lane] 6.375
+    drop [{*}$X 0.5] 6.375 $rel_line
     mcon [{*}$X 1.04] 6.375
-    drop [{*}$X 1.04] 6.375 2.76
+    via1 [{*}$X $x_lane] 6.375
     mcon [{*}$X 2.04] 6.375
-    wire m1 0.23 [{*}$X 2.04] 5.735 [{*}$X 2.04] 7.07
-    # pull-up contacts: vdd, z and rd
-    stub [{*}$X 0.28] 2.3 5.42
-    foreach x {1.26 2.26} { stub [{*}$X $x] 2.3 [expr {$x < 2 ? 5.42 : 3.56}] ; mcon [{*}$X $x] 2.3 }
+    wire m1 0.23 [{*}$X 2.04] 5.735 [{*}$X 2.04] 7.0
+    # pull-up contacts: vdd, z, rd and the output pfet's source on the vvdd line
+    stub [{*}$X 0.28] $vdd_tap_y 5.42
+    stub [{*}$X 1.26] $vdd_tap_y 5.42
+    mcon [{*}$X 1.26] $vdd_tap_y
     mcon [{*}$X 0.77] 5.735
     wire m1 0.23 [{*}$X 0.77] 5.735 [{*}$X 2.04] 5.735
-    stub [{*}$X 1.82] 2.76 3.56
-    mcon [{*}$X 1.82] 2.76
-    wire m1 0.29 [{*}$X 1.82] 2.76 [{*}$X 2.6] 2.76
-    via1 [{*}$X 2.6] 2.76
+    mcon [{*}$X 1.82] 3.75
+    wire m1 0.29 [{*}$X 1.82] 3.75 [{*}$X 2.6] 3.75
+    via1 [{*}$X 2.6] 3.75
+    mcon [{*}$X 2.26] $vvdd_low_line
+    drop [{*}$X 2.2] $vvdd_low_line $vvdd_low_line
     # rd rises beside z rather than over it, and steps in to its pin at the edge
-    wire m2 0.14 [{*}$X 2.6] 0.2 [{*}$X 2.6] 7.47
-    wire m2 0.14 [{*}$X 2.02] 0.2 [{*}$X 2.6] 0.2
-    wire m2 0.14 [{*}$X 2.02] -0.15 [{*}$X 2.02] 0.2
+    set rd_jog_y [expr {$bottom_y + 0.35}]
+    wire m2 0.14 [{*}$X 2.6] $rd_jog_y [{*}$X 2.6] 7.47
+    wire m2 0.14 [{*}$X 2.02] $rd_jog_y [{*}$X 2.6] $rd_jog_y
+    wire m2 0.14 [{*}$X 2.02] $bottom_y [{*}$X 2.02] $rd_jog_y
 
     # BITLINES
     # bl_top comes down from the cells at |x| 2.51 to the sense gates and the precharge drains,
-    # and reaches its set input at 0.94. bl_bot rises from the other half column at 1.48.
+    # and reaches its set input at 0.62. bl_bot rises from the other half column at 1.50.
+    # bl_top runs on past its set input into the output stage and ends there, so that from
+    # the precharge drains it carries as much wire as bl_bot does from the bottom edge, and both
+    # set inputs see the same load.
     wire m2 0.14 [{*}$X 2.51] 12.25 [{*}$X 2.51] $periphery_height
-    wire m2 0.14 [{*}$X 0.94] 9.44 [{*}$X 0.94] 12.25
-    wire m2 0.14 [{*}$X 1.48] -0.15 [{*}$X 1.48] 9.44
+    wire m2 0.14 [{*}$X 0.62] 6.75 [{*}$X 0.62] 12.25
+    wire m2 0.14 [{*}$X 0.16] 6.75 [{*}$X 0.62] 6.75
+    wire m2 0.14 [{*}$X 0.16] $bl_top_end_y [{*}$X 0.16] 6.75
+    wire m2 0.14 [{*}$X 1.50] $bottom_y [{*}$X 1.50] 9.44
 
-    pin bl_${port}_bot m2 [{*}$X 1.41] -0.15 [{*}$X 1.55] 0.1
-    pin rd_$port m2 [{*}$X 1.95] -0.15 [{*}$X 2.09] 0.1
+    pin bl_${port}_bot m2 [{*}$X 1.43] $bottom_y [{*}$X 1.57] [expr {$bottom_y + 0.25}]
+    pin rd_$port m2 [{*}$X 1.95] $bottom_y [{*}$X 2.09] [expr {$bottom_y + 0.25}]
     pin pch_${port}_n m3 -3.9 [expr {$pch_line - 0.15}] -3.6 [expr {$pch_line + 0.15}]
     pin rst_$port m3 -3.9 [expr {$rst_line - 0.15}] -3.6 [expr {$rst_line + 0.15}]
 }
 
 proc periphery {} {
-    global edge periphery_height
+    global edge periphery_height vvdd_low_line rel_line vdd_tap_y bottom_y
     periphery_port -1 a
     periphery_port 1 b
 
@@ -467,26 +511,43 @@ proc periphery {} {
     wire m1 0.23 2.0 12.75 2.0 13.815
 
     # supplies
-    rect li -0.405 11.705 0.405 11.875
+    rect li -0.405 11.705 0.405 11.985
     wire m1 0.29 -3.29 11.79 3.29 11.79
-    tap n 0 11.79
-    mcon 0 11.79
-    foreach x {-0.55 0.55} {
+    tap n 0 11.9
+    mcon 0 11.9
+    foreach x {-1.1 1.1} {
         via1 $x 11.79
         via2 $x 11.79
+    }
+    # The output pfets' sources take vvdd from a second line across the output stage, which
+    # a met4 strap over each port joins to the first.
+    foreach x {-1.1 1.1} {
+        via3 $x 11.79
+        via3 $x $vvdd_low_line
+        wire m4 0.3 $x $vvdd_low_line $x 11.79
     }
     wire m1 0.29 [expr {-$edge}] 7.99 $edge 7.99
     via1 [expr {-$edge}] 7.99
     via1 $edge 7.99
-    rect li -0.365 2.215 0.365 2.385
-    wire m1 0.29 -2.26 2.3 2.26 2.3
-    tap n 0 2.3
-    mcon 0 2.3
-    via1 0 2.3
-    wire m2 0.14 0 2.3 0 $periphery_height
+    # vdd of the output well rises to the cells on met4, which leaves met2 on the centre line
+    # free for the ends of the two bl_top runs
+    rect li -0.365 [expr {$vdd_tap_y - 0.085}] 0.365 [expr {$vdd_tap_y + 0.085}]
+    wire m1 0.29 -1.26 $vdd_tap_y 1.26 $vdd_tap_y
+    tap n 0 $vdd_tap_y
+    mcon 0 $vdd_tap_y
+    via1 0 $vdd_tap_y
+    via2 0 $vdd_tap_y
+    via3 0 $vdd_tap_y
+    rect m3 -0.4 [expr {$vdd_tap_y - 0.19}] 0.4 [expr {$vdd_tap_y + 0.19}]
+    set vdd_via_y [expr {$periphery_height - 0.45}]
+    wire m4 0.3 0 $vdd_tap_y 0 $vdd_via_y
+    via3 0 $vdd_via_y
+    via2 0 $vdd_via_y
+    rect m3 -0.4 [expr {$vdd_via_y - 0.19}] 0.4 [expr {$vdd_via_y + 0.19}]
+    wire m2 0.14 0 $vdd_via_y 0 $periphery_height
 
     # lines across the periphery
-    foreach y {13.4 12.75 11.79 8.2 7.55 2.76} {
+    foreach y [list 13.4 12.75 11.79 8.2 7.55 $vvdd_low_line $rel_line] {
         wire m3 0.3 [expr {-$edge}] $y $edge $y
     }
 
@@ -497,19 +558,19 @@ proc periphery {} {
         wire m2 0.14 [expr {$s * 1.0}] $jog_y [expr {$s * 1.7}] $jog_y
         wire m2 0.14 [expr {$s * 1.7}] 11.79 [expr {$s * 1.7}] $jog_y
         wire m2 0.14 [expr {$s * 1.7}] 11.79 [expr {$s * 3.4}] 11.79
-        wire m2 0.14 [expr {$s * 3.4}] -0.15 [expr {$s * 3.4}] 11.79
+        wire m2 0.14 [expr {$s * 3.4}] $bottom_y [expr {$s * 3.4}] 11.79
         wire m2 0.14 [expr {$s * 3.68}] $jog_y [expr {$s * 3.68}] $periphery_height
         wire m2 0.14 [expr {$s * 3.68}] $jog_y [expr {$s * 3.7}] $jog_y
-        wire m2 0.14 [expr {$s * 3.7}] -0.15 [expr {$s * 3.7}] $jog_y
+        wire m2 0.14 [expr {$s * 3.7}] $bottom_y [expr {$s * 3.7}] $jog_y
     }
 
     pin vvdd m3 -3.9 11.64 -3.6 11.94
-    pin rel m3 -3.9 2.61 -3.6 2.91
+    pin rel m3 -3.9 [expr {$rel_line - 0.15}] -3.6 [expr {$rel_line + 0.15}]
 }
 
 # DRAW
 proc draw {} {
-    global top output periphery_height cell_height column_top edge track
+    global top output periphery_height cell_height column_top edge track implant_hints bottom_y
     global bitline_x wwl_n_x wwl_x
     load $top
 
@@ -525,7 +586,7 @@ proc draw {} {
         wire m2 0.14 [expr {$s * $bitline_x}] $periphery_height [expr {$s * $bitline_x}] $top_y
         wire m2 0.14 [expr {$s * $wwl_n_x}] $periphery_height [expr {$s * $wwl_n_x}] $top_y
         wire m2 0.14 [expr {$s * $wwl_x}] $periphery_height [expr {$s * $wwl_x}] $top_y
-        wire m2 0.28 [expr {$s * $edge}] -0.15 [expr {$s * $edge}] $top_y
+        wire m2 0.28 [expr {$s * $edge}] $bottom_y [expr {$s * $edge}] $top_y
     }
     wire m2 0.14 0 $periphery_height 0 $top_y
     for {set row 0} {$row < 8} {incr row} {
@@ -543,7 +604,6 @@ proc draw {} {
     erase nwell
     rect nwell [expr {-$edge - 0.01}] 9.54 [expr {$edge + 0.01}] 13.715
     rect nwell -2.585 3.32 2.585 6.275
-    rect nwell -0.85 1.92 0.85 3.32
     rect nwell -0.85 [expr {$periphery_height + 0.05}] 0.85 $top_y
 
     set pin_y [expr {$top_y - 0.25}]
@@ -553,6 +613,10 @@ proc draw {} {
     pin wwl_b_n m2 [expr {$wwl_n_x - 0.07}] $pin_y [expr {$wwl_n_x + 0.07}] $top_y
     pin vdd m2 -0.07 $pin_y 0.07 $top_y
     pin vss m2 [expr {-$edge - 0.14}] $pin_y [expr {-$edge + 0.14}] $top_y
+
+    foreach layer {PSDM NSDM} {
+        property MASKHINTS_$layer $implant_hints($layer)
+    }
 
     select top cell
     file mkdir [file dirname $output]
