@@ -10,7 +10,7 @@
 .param tin_ns=1.0       $ pins cross half the supply here, and again 2 ns later
 .param cwire_wd=46.2f   $ the other 15 columns at 3.08 fF, from the extracted half column
 .param cwire_wd_n=35.4f
-.param cwwl_n_column=25.8f
+.param cwwl_n_column=25.2f    $ a column's wwl_n, two halves at 12.6 fF
 .param hdr_share=0.0625   $ one column of 16
 .csparam vhalf={vdd/2}
 

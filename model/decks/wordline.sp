@@ -8,7 +8,7 @@
 .param tph_ns=1.0            $ ph crosses half the supply here, falls 2 ns later
 .param tslew_ns=@PH_SLEW_NS@ $ ph's edge, 0 to 100 %, from the phase bench
 .param cwire_rwl=46.7f       $ the other 15 columns at 3.11 fF, from the extracted half column
-.param cwwl_column=41f       $ a column's wwl, two halves at 20.5 fF
+.param cwwl_column=40f       $ a column's wwl, two halves at 20.0 fF
 .param rsource=100
 .param hdr_share=0.0625      $ one column of 16
 .csparam vhalf={vdd/2}
