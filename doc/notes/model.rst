@@ -106,55 +106,52 @@ and wwl.
 Results
 -------
 
-``signoff sim signoff/mrf.toml model --corner tt`` and ``--corner ss``, on the netlists in which
-the latch and the cell had been changed and the half column not yet redrawn (the extraction
-still holds the earlier latch, and the stack deck found the bitline by structure). The model is
-summed from the block benches above, and the transistor figure is the wtr deck on the extracted
-half column.
+``signoff sim signoff/mrf.toml model --corner tt`` and ``--corner ss``. The model is summed from
+the block benches above, and the transistor figure is the wtr deck on the extracted half column.
 
 =========================  =======  =======
 Figure                     tt       ss
 =========================  =======  =======
-t_phase_a                  0.660    0.862
-t_wordline                 0.185    0.239
-t_bypass, drawn half       0.254    0.309
-t_bypass, other half       0.252    0.305
-t_latch                    0.330    0.505
-wtr_ns (model)             1.429    1.915
-transistor_wtr_ns          1.487    1.997
-wtr_error_pct              3.88     4.08
-CPU time of the bench      179 s    195 s
+t_phase_a                  0.607    0.747
+t_wordline                 0.184    0.238
+t_bypass, drawn half       0.287    0.337
+t_bypass, other half       0.262    0.308
+t_latch                    0.212    0.313
+wtr_ns (model)             1.290    1.635
+transistor_wtr_ns          1.335    1.708
+wtr_error_pct              3.37     4.27
+CPU time of the bench      205 s    205 s
 =========================  =======  =======
 
 Times are in ns. ``wtr_error_pct`` is the absolute difference over the transistor figure. The
-block decks take 39 s and 32 s of CPU time and the wtr deck the rest. The model is within the
-5 % of ``model_agreement_tight`` at both corners, and the bitline stage at ss is 41 ps under its
-0.35 ns row.
+block decks take 44 s of CPU time at each corner and the wtr deck 156 s. The model is within the
+5 % of ``model_agreement_tight`` at both corners. The bitline stage at ss is 13 ps under its
+0.35 ns row, and the drawn half is the slower of the two by 29 ps.
 
-A copy of the bench's wtr deck with a probe on the drawn half bitline (the net found above)
-splits the transistor read as follows, against the model's stages:
+The wtr deck's waveforms split the transistor read as follows, against the model's stages:
 
 ==========================  ===========  ===========  ===========  ===========
 Step, 50 % to 50 %          tt, deck     tt, model    ss, deck     ss, model
 ==========================  ===========  ===========  ===========  ===========
-clk to ph_a                 0.670        0.660        0.878        0.862
-ph_a to rwl_a3              0.193        0.185        0.252        0.239
-rwl_a3 to bl_a_top          0.275        0.254        0.331        0.309
-bl_a_top to rd_a            0.350        0.330        0.535        0.505
+clk to ph_a                 0.619        0.607        0.762        0.747
+ph_a to rwl_a3              0.191        0.184        0.249        0.238
+rwl_a3 to bl_a_top          0.293        0.287        0.358        0.337
+bl_a_top to rd_a            0.232        0.212        0.339        0.313
 ==========================  ===========  ===========  ===========  ===========
 
-Every stage of the model is still 1 to 8 % fast, and the bitline and latch stages carry most of
-the difference. In the wtr deck vvdd stands 45 to 70 mV below the supply at both corners from
-the data launch to the end of the read, because the phase generator, the data drivers, the
-wordline drivers and the column all draw on the one share at once, while each block deck loads
-its share with its own block only. The stack deck's wordlines and data reach the full supply,
-where the column's reach the sagging vvdd, so its stacks are stronger. Most of the drop during
-the latch stage comes from the wtr deck's stand-ins for the other 15 columns of row 3, whose
-bitlines are tied to vvdd. Their bypass stacks conduct about 1 mA from vvdd for as long as
-rwl_a3 is high. With those bitlines on a source of their own, a scratch copy of the deck read
-0.511 ns at ss (0.336 at tt) for the latch stage and 1.975 ns (1.471) in all, and the latch
-stage of the model came within 7 ps of it, while the bitline stage moved by less than 3 ps.
-Both gaps are left in the figure rather than corrected with a factor.
+Every stage of the model is still 2 to 9 % fast, and the latch stage carries the largest part
+of the difference at both corners, the bitline stage the next at ss. In the wtr deck vvdd stands
+45 to 75 mV below the supply at both corners from the data launch to the end of the read,
+because the phase generator, the data drivers, the wordline drivers and the column all draw on
+the one share at once, while each block deck loads its share with its own block only. The stack
+deck's wordlines and data reach the full supply, where the column's reach the sagging vvdd, so
+its stacks are stronger. Most of the drop during the latch stage comes from the wtr deck's
+stand-ins for the other 15 columns of row 3, whose bitlines are tied to vvdd. Their bypass
+stacks conduct about 1 mA from vvdd for as long as rwl_a3 is high. On the netlists before the
+latch's output pfet moved to vvdd, a scratch copy of the deck with those bitlines on a source of
+their own read the latch stage 24 ps faster at ss (14 ps at tt), within 7 ps of the model, while
+the bitline stage moved by less than 3 ps. Both gaps are left in the figure rather than
+corrected with a factor.
 
 Planted keeper fault
 --------------------
@@ -162,12 +159,14 @@ Planted keeper fault
 The fault F2 puts the keeper of the schematic ``mrf_pch`` at minimum length (L 0.15 instead of
 1.0). The drawn half column keeps its own keeper, so the fault reaches the model through the
 other half of the stack bench's column. With F2 applied to a scratch copy, the bench at ss read
-``stack_bypass_bottom_ns`` 0.412 ns against 0.310 on the drawn half, so ``model_bitline_stage``
-fails (0.35 ns). The latch, set by that slower fall, took 0.589 ns, and the model's
-write-to-read came out 2.102 ns, over the 2.0 ns of ``model_write_to_read``. The wtr deck,
-whose timed row lies on the drawn half, read 2.004 ns. The bitline still falls all the way. The
-keeper fights only until the sense inverter flips, and the stack is strong enough to pass that
-point even against a minimum-length keeper, so the fault is caught by its delay alone.
+``stack_bypass_bottom_ns`` 0.424 ns against 0.336 on the drawn half, so ``model_bitline_stage``
+fails (0.35 ns). The latch, set by that slower fall, took 0.346 ns, and the model's
+write-to-read came out 1.755 ns, still under the 2.0 ns of ``model_write_to_read``, which stays
+a listed miss. The wtr deck, whose timed row lies on the drawn half, read 1.709 ns. The bitline
+still falls all the way. The keeper fights only until the sense inverter flips, and the stack
+is strong enough to pass that point even against a minimum-length keeper. On the netlists
+before the faster latch and phase generator, the same copy read 2.102 ns for the model, over
+the row.
 
 Bench failures met
 ------------------
@@ -179,5 +178,5 @@ Bench failures met
 * At ss, ``ph_b`` fell after the end of the first phase deck, which was 13.1 ns long. The deck
   now runs to 14.5 ns.
 * The first stack deck on the drawn half column probed ``xcol.xh.bl_a_top`` by name and stopped
-  with no vector to write, once the latch and cell schematics had changed ahead of the layout.
+  with no vector to write, while the latch and cell schematics had changed ahead of the layout.
   The deck now probes the net that the script finds in the extraction.
