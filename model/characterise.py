@@ -11,9 +11,7 @@ import stages  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
-LAUNCH_NS = 0.2     # pins change this long after their clock edge, as in the wtr deck
-STACK_PHASE_NS = 1.5  # where the stack bench puts the phase edge
-STACK_CLOSE_NS = 12.0
+LAUNCH_NS = 0.0  # write data of the timed cycle, after its clock edge, as in the wtr deck
 
 
 class BenchError(Exception):
@@ -90,6 +88,50 @@ def wtr_deck(common):
     return "\n".join(out) + "\n"
 
 
+def subcircuit(text, name):
+    """The instance lines of one subcircuit, continuation lines joined, each split into words."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name
+            if inside:
+                lines.append(words)
+        elif keyword == ".ends":
+            if inside:
+                return lines
+        elif inside and keyword == "+":
+            lines[-1].extend(words[1:])
+        elif inside:
+            lines.append(words)
+    raise BenchError(f"no subcircuit {name} in the netlist")
+
+
+def drawn_bitline(text, port="a", rows=8):
+    """The net of the drawn half column's own half bitline of a port. Its name is bl_<port>_top
+    where the layout matches its schematic; otherwise it is found as the one net that the bypass
+    data devices of all rows share (the devices gated by wd_<port>0 to wd_<port>7)."""
+    lines = subcircuit(text, "mrf_halfcol")
+    nets = {word.lower() for words in lines[1:] for word in words[1:] if "=" not in word}
+    if f"bl_{port}_top" in nets:
+        return f"bl_{port}_top"
+    shared = None
+    for row in range(rows):
+        terminals = set()
+        for words in lines[1:]:
+            if words[0][0].lower() in "xm" and len(words) > 4 and words[2].lower() == f"wd_{port}{row}":
+                terminals.update((words[1].lower(), words[3].lower()))
+        if not terminals:
+            raise BenchError(f"no device of mrf_halfcol is gated by wd_{port}{row}")
+        shared = terminals if shared is None else shared & terminals
+    if len(shared) != 1:
+        raise BenchError(f"the bypass data devices of mrf_halfcol share {len(shared)} nets, not one")
+    return shared.pop()
+
+
 def printed(log, name):
     values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
     if len(values) != 1:
@@ -138,16 +180,18 @@ def main():
     figures["wordline"] = stages.wordline(
         block("wordline", {**common, "PH_SLEW_NS": f"{figures['phase']['phase_slew_ns']:.4f}"}, folder), vdd)
     wordline = figures["wordline"]
-    precharge_lead = figures["phase"]["precharge_off_ns"] - figures["phase"]["phase_a_ns"]
+    precharge_lag = figures["phase"]["precharge_off_ns"] - figures["phase"]["phase_a_ns"]
     figures["stack"] = stages.stack(block("stack", {
         **common,
-        "RWL_NS": f"{STACK_PHASE_NS + wordline['rwl_ns']:.4f}", "RWL_SLEW_NS": f"{wordline['rwl_slew_ns']:.4f}",
-        "WWL_NS": f"{STACK_PHASE_NS + wordline['wwl_ns']:.4f}", "WWL_SLEW_NS": f"{wordline['wwl_slew_ns']:.4f}",
-        "PCH_NS": f"{STACK_PHASE_NS + precharge_lead:.4f}",
-        "PCH_SLEW_NS": f"{figures['phase']['precharge_slew_ns']:.4f}",
-    }, folder), vdd, STACK_CLOSE_NS)
-    # the latch sees the bypass bitline's own fall at 2 ns and again at 6 ns
-    fall = stages.bitline_fall(stages.load(folder / "stack" / "stack.raw"), "bl_bypass", vdd, 2.0, 0.8, 1.9)
+        "BL_TOP": drawn_bitline(Path(common["NETLIST"]).read_text(errors="replace")),
+        "RWL_LAG_NS": f"{wordline['rwl_ns']:.4f}", "RWL_SLEW_NS": f"{wordline['rwl_slew_ns']:.4f}",
+        "WWL_LAG_NS": f"{wordline['wwl_ns']:.4f}", "WWL_SLEW_NS": f"{wordline['wwl_slew_ns']:.4f}",
+        "PCH_LAG_NS": f"{precharge_lag:.4f}", "PCH_SLEW_NS": f"{figures['phase']['precharge_slew_ns']:.4f}",
+    }, folder), vdd)
+    # the latch sees the slower half bitline's own fall at 2 ns and again at 6 ns
+    top, bottom = stages.STACK_BITLINES
+    slower = bottom if figures["stack"]["bypass_bottom_ns"] > figures["stack"]["bypass_top_ns"] else top
+    fall = stages.bitline_fall(stages.load(folder / "stack" / "stack.raw"), slower, vdd, 2.0, 0.8, 1.9)
     figures["latch"] = stages.latch(block("latch", {
         **common,
         "BL_FALL": "\n".join(f"+ {t:.5e} {v:.5f}" for t, v in fall),
