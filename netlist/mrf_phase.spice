@@ -15,7 +15,8 @@ xclkbuf clk vss vss vvdd vvdd clk_e sky130_fd_sc_hd__buf_1
 xrepin_a clk run_a vss vss vvdd vvdd rep_a_in sky130_fd_sc_hd__nand2_2
 xrepin_b clk run_b vss vss vvdd vvdd rep_b_in sky130_fd_sc_hd__and2_2
 xdelay_a rep_a_in dl_a vss sky130_fd_pr__res_generic_nd w=0.42 l=13
-xdelay_b rep_b_in dl_b vss sky130_fd_pr__res_generic_nd w=0.42 l=13
+* Port B's gate is an AND2, a stage slower than port A's NAND2, so its resistor is shorter.
+xdelay_b rep_b_in dl_b vss sky130_fd_pr__res_generic_nd w=0.42 l=10
 xcap_a vss dl_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 50 fF
 xcap_b vss dl_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv_a dl_a vss vss vvdd vvdd ck_a sky130_fd_sc_hd__inv_2
