@@ -15,7 +15,7 @@ GENERATED := netlist/mrf_array.spice netlist/mrf_top.spice benches/pattern_stim.
 # SWEEPS OUTSIDE CI
 SWEEPS := sweeps/mrf_sweeps.toml
 CROSSINGS := ff_1v7_hot ff_1v9_cold ss_1v7_hot sf_1v7_cold fs_1v7_cold sf_1v9_hot fs_1v9_hot ff_cap_high ss_cap_low
-BLOCK_BENCHES := wtr droop snm hdr
+BLOCK_BENCHES := wtr droop snm hdr stack
 BLOCK_JOBS ?= 4
 MISMATCH_CORNERS ?= ss ff
 
