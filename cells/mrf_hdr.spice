@@ -13,7 +13,7 @@ xs0 vvdd en_n0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5 l=0.18 m=4 ad=1.45 as=1.4
 xs1 vvdd g1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5 l=0.18 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * SEGMENTS 2 AND 3
-* 1,350 um each, 2,870 um in all, for the drop of vvdd while whole rows are written. They
+* 1,350 um each, 2,820 um in all, for the drop of vvdd while whole rows are written. They
 * open on a charged vvdd, so their width adds little inrush. The fingers share their
 * diffusions, which keeps the junctions on vvdd those of the first cut's 675 um each.
 * L 0.18 because the hvt L 0.15 bin leaks five times more at ff 105 C and drives less.

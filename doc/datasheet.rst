@@ -29,12 +29,12 @@ mrf_cell                cross-coupled inverters (hvt pull-ups, long-channel pull
 mrf_wdrv                inverter pair driving a row's wd and wd_n, or a column's wwl_n
 mrf_wldrv               NAND of enable and phase, tapered inverters, and a clamp nfet on vdd
 mrf_pch                 precharge pfet and a long-channel keeper on one half bitline
-mrf_latch               set-dominant SR latch of the two half bitlines, reset by the phase
-                        generator, with its output gate on vdd
-mrf_hdr                 four hvt pfet header segments, a vvdd discharge nfet, 10 pF of MIM
-                        decoupling on vvdd
+mrf_latch               set-dominant SR latch of the two half bitlines with lvt set pfets, reset
+                        by the phase generator, with its output gate on vdd and rd driven from vvdd
+mrf_hdr                 four hvt pfet header segments (2,820 um), a vvdd discharge nfet, 5.5 pF
+                        of MIM decoupling on vvdd
 mrf_phase               the phase lines, precharge lines and latch resets from clk, with run
-                        latched per phase and a replica of the input path as the phase delay
+                        latched per phase and an n-diffusion RC as the phase delay
 mrf_seq                 the power-down sequencer, synthesised SystemVerilog on vdd
 ======================  =========================================================================
 

@@ -84,8 +84,11 @@ total (``idd_ua``)                               363.5       2,000
 ===============================================  ==========  ===========
 
 Budgets are those of the sleep current in "Matrix register file architecture", section "Budgets".
-The sequencer's share is ``benches/seq_share.py`` at ff (258.5 nA of leakage of its 33 cells and
-10.3 nA of clock energy at its OR2), not a simulation. The wordline drivers' share is still partly
+The sequencer's share was ``benches/seq_share.py`` at ff (258.5 nA of leakage of the 33 cells of
+its Yosys synthesis and 10.3 nA of clock energy at its OR2), not a simulation. It now takes the
+43 cells of the routed netlist (``flow/mrf_seq_cells.txt``): 296 nA at ff, with 94 nA of
+transistors and 390 nA in all (``signoff sim signoff/mrf.toml sleep --corner ff``, after the RC
+phase generator and the latch with its output pfet on vvdd). The wordline drivers' share is still partly
 the tail of their floating nodes (next section).
 
 Sleep current not settled

@@ -211,7 +211,8 @@ bench and the wire loads of the rest of the macro were taken from this extractio
 above them come from the drawing stage, with vvdd from an ideal source. The extracted
 figures in ``signoff/mrf.toml`` simulate the kit's standard cells from the kit's netlist, while
 ``signoff/halfcol.toml`` (kind analog) simulates them from their extracted layout, which explains
-the 55 ps between the two write-to-read figures. The first drawing is the half column as it was
+the 55 ps between the two write-to-read figures of that time. With the header share and the
+present wire loads the same difference is about 115 ps at ss. The first drawing is the half column as it was
 before the read stack and periphery described here.
 
 =====================  ==================================================  ======  =====================  ============

@@ -10,7 +10,7 @@ the edge that samples sleep and rises half a cycle before the first phase A.
 In the transistor benches it runs in Icarus through d_cosim inside
 ``mrf_ctrl``, whose outputs reach the analog blocks through kit buffers on vdd.
 
-The header (``mrf_hdr``) has 2,870 um of hvt pfet at L 0.18 um in four segments
+The header (``mrf_hdr``) has 2,820 um of hvt pfet at L 0.18 um in four segments
 (20, 100, 1,350 and 1,350 um), a discharge nfet of four 3 um fingers and 5.5 pF of
 MIM decoupling. Segments 1 to 3 open through weak long-channel pull-downs. Segment 1's
 gate falls below a tenth of vdd 1.9 to 2.8 ns after its enable, and those of segments 2
