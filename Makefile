@@ -94,7 +94,7 @@ pending:
 test: pytest signoff pending
 
 sim: all
-	$(SIGNOFF) sim $(CONFIG) pattern --corner tt
+	$(SIGNOFF) sim $(CONFIG) pattern --corner tt --at tclk_ns=5.0
 
 # SEQUENCER BENCHES
 # Icarus only, so neither needs the netlists or the layout.
