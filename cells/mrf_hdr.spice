@@ -28,7 +28,9 @@ xs3 vvdd g3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5 l=0.18 m=270 ad=0.725 as=0.7
 xi1p b1 en_n1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=1
 xi1n b1 en_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
 xd1p g1 b1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xd1n g1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+* L 0.7 for segment 1: at L 0.5 its wake step peaked at 8.72 mA at ff 1.9 V -40 C once the phase
+* generator lost its replica rows, which had loaded vvdd and slowed its ramp.
+xd1n g1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.7 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
 
 * Segments 2 and 3 carry 270 fingers each on a 4.5 um driver. Their gates are below a tenth
 * of vdd 13.5 to 14.4 ns after the wake edge, before the first phase. Drivers twice as wide

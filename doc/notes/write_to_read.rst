@@ -90,3 +90,11 @@ Pattern stopped by its initial conditions
    first line: the stimulus sets the cells of the drawn half column by ``.ic``, and a layout
    that no longer matches its schematic loses those net names. Both were changed together
    after that.
+
+Wake step at ff 1.9 V -40 C
+   The whole-macro sleep bench at this crossing peaked at 8.72 mA in the second wake step, over
+   the project's 8.5 mA row (header 2.51 mA, periphery 6.21 mA, against 2.39 and 5.90 mA before).
+   Without the replica rows of the old phase generator, vvdd carries less capacitance and ramps
+   faster when segment 1 opens. The nfet that pulls segment 1's gate down went from L 0.5 to
+   0.7 um, and the same crossing then peaked at 7.44 mA with the wake-up unchanged at 15.9 ns
+   (``signoff sim sweeps/mrf_sweeps.toml sleep --corner ff_1v9_cold``, 10.6 CPU minutes).
