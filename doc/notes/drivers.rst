@@ -132,7 +132,11 @@ Open items
 * The clamp was not simulated through a vvdd collapse and ramp. It only has to hold ``wl``
   against leakage, because ``run`` keeps every ``en`` of a phase driver low whenever ``clamp``
   is high.
-* Precharge ends 29 ps after the selects settle at ff. With these drivers the droop testbench
-  gives a write dip of 75.1 mV at ff, and the pattern testbench a setup margin of 153, 252 and
-  105 ps at tt, ss and ff on the whole array (``.ci/run``, schematic). The ff margin is close to
-  its 100 ps row.
+* Precharge releases about 50 ps after wwl_n settles at ff (droop testbench on the phase
+  generator, pins at 0.2 ns). The write dip of an unread row is then 132.2 mV at ff against its
+  150 mV row, and 133.8 mV in the worst of three mismatch samples. Keeping precharge on longer
+  after the select would widen that margin at the cost of setup time.
+* The wtr testbench ties the bitlines of the 15 stand-in cells of the written row to vvdd, so
+  their bypass stacks draw about 1 mA from the header share while rwl_a3 is high. This errs on
+  the slow side: with those bitlines on a source of their own the latch stage read 24 ps faster
+  at ss in a scratch copy (model notes).
