@@ -12,6 +12,11 @@ every bench simulates it from its extracted layout (capacitance only) and the re
 from the schematic, with wire loads taken from that extraction; figures from before are marked as
 the schematic's.
 
+The tables below belong to the design before the write-to-read was timed from the clock edge and
+the phase generator and latch were redesigned, with the write data launched 0.2 ns after the edge.
+The present crossings, mismatch runs and corner figures are in the datasheet, sections "Mismatch"
+and "Crossings of process, supply and temperature", and in the write-to-read notes.
+
 Write-to-read through the header
 --------------------------------
 
