@@ -63,7 +63,7 @@ curves: all
 	$(SIGNOFF) sim $(CONFIG) sleep --corner tt --out $(CURVES)/sleep_tt
 	$(SIGNOFF) sim sweeps/schematic.toml wtr --samples 0 --out $(CURVES)/wtr_schematic
 	$(PYTHON) doc/plots.py write-read $(CURVES)/wtr_ss/spec/wtr/ss_vdd_1.7/wtr.raw doc/wtr_ss.png \
-	  --title "ss, 1.7 V, -40 C, extracted half column"
+	  --title "ss, 1.7 V, -40 C, data at the clock edge"
 	$(PYTHON) doc/plots.py wake $(CURVES)/sleep_tt/spec/sleep/tt/sleep.raw doc/wake_tt.png \
 	  --title "Wake-up at tt, 1.8 V, 27 C, whole macro, extracted half column"
 	$(PYTHON) doc/plots.py supply doc/wtr_supply.png $(CURVE_CONFIGS) \

@@ -69,8 +69,9 @@ Same-phase write and read
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Port A inputs change within 0.2 ns after the rising edge of clk and are held for a whole cycle.
-The phase line ph_a rises after a replica of the input path (an input buffer and an mrf_wdrv on a
-dummy line), so data, enables and selects have settled before any wordline opens. The read
+The phase line ph_a rises after an RC delay whose time holds across corners (an n-diffusion
+resistor into an nfet gate), so data, enables and selects have settled before any wordline opens
+even when they change at the end of their 0.2 ns window. The read
 wordlines and the write wordline of a written column then rise together, the enabled rows pull
 their half bitline down through the stored or the bypass branch, and the latch sets rd_a. rd_a
 holds through phase B until the latch reset at the start of the next phase A. Port B works the
@@ -81,15 +82,17 @@ same way from the falling edge.
 
 The figure is the wtr bench at ss 1.7 V -40 C (``make curves``, run ``signoff sim signoff/mrf.toml
 wtr --corner ss --at vdd=1.7,1.8,1.9``) on the extracted half column, in the cycle that writes a 1
-into row 3 while row 3 is read. The half bitline is row 3's, inside the drawn half column.
+into row 3 while row 3 is read, with the write data changing at the clock edge. The half bitline
+is row 3's, inside the drawn half column.
 
 ===========================================  ==================  =================================
 Timing                                       Value               Condition
 ===========================================  ==================  =================================
 clock period                                 5 ns                4 ns met at ss (stretch row)
 inputs after their clock edge                at most 0.2 ns      held for a whole cycle
-write data at the pin to rd, same phase      1.744 ns            ss, limit 2.0 ns
-settled inputs to the first wordline         119.8 ps            ff, the smallest of the corners
+clock edge to rd, same phase                 1.751 ns            ss, data at the edge, limit
+                                                                 2.0 ns (halfcol configuration)
+settled inputs to the first wordline         164.3 ps            ff, the smallest of the corners
 rd_a valid                                   to the next phase   until its latch reset
                                              A
 sleep after the rising edge of clk           0.1 to 2.0 ns       the window the flow times
@@ -132,9 +135,10 @@ Electrical characteristics
 
 Unless another run is named, every figure below comes from one CI run (``.ci/run`` on a clean
 clone, which runs ``signoff run signoff/mrf.toml`` and ``signoff run signoff/halfcol.toml``) at tt
-1.8 V 27 C, ss 1.7 V -40 C and ff 1.9 V 105 C. Every transistor bench simulates the half column from its extracted layout
-(capacitance only) and the rest of the macro from its netlists, with wire loads taken from that
-extraction. Only the limit's corner is judged where a corner is named.
+1.8 V 27 C, ss 1.7 V -40 C and ff 1.9 V 105 C. Every transistor bench simulates the half column
+from its extracted layout (capacitance only) and the rest of the macro from its netlists, with wire
+loads taken from that extraction; the snm bench is one schematic cell and the hdr bench the
+schematic header. Only the limit's corner is judged where a corner is named.
 
 =====================================================  ==================  ======  ======  ======
 Row (unit)                                             Limit               tt      ss      ff
@@ -143,33 +147,40 @@ Row (unit)                                             Limit               tt   
 read back wrong (bits)                                 0                   0       0       0
 cells set, read as 1, cleared, read as 0               at least 256        256     256     256
 read back wrong at 250 MHz, stretch (bits)             0 at ss                     0
-setup inside the macro, input to wordline (ps)         at least 100 at     189.7   310.9   119.8
+setup inside the macro, input to wordline (ps)         at least 100 at     217.5   290.1   163.6
                                                        ss and ff
-vvdd below vdd, largest drop (mV)                      at most 85 at ss    75.9    64.7    83.9
-active power (mW)                                      at most 6 at tt     5.78    4.96    7.55
-**Column, wtr bench**
-write data at the pin to rd, same phase (ns)           at most 2.0 at ss   1.250   1.744   0.989
+vvdd below vdd, largest drop (mV)                      at most 85 at ss    72.4    61.4    79.5
+active power (mW)                                      at most 6 at tt     5.68    4.88    7.44
+**Column, wtr bench, write data at the clock edge**
+write data at the pin to rd, same phase (ns)           at most 2.0 at ss   1.334   1.707   1.123
 column reads and clear read wrong (bits)               0 at ss                     0
 **Column, droop bench, all 16 rwl high**
-bitline droop over a 2.5 ns phase, no bit set (mV)     at most 150 at ff                   1.63
-bitline dip from a 1 written into a row not read (mV)  at most 150 at ff                   62.4
+bitline fall below vvdd, no bit set (mV)               at most 150 at ff                   0.387
+bitline overshoot above vvdd, no bit set (mV)                                              163.9
+bitline dip from a 1 written into a row not read (mV)  at most 150 at ff                   132.2
+bitline fall in a same-phase clear (mV)                at most 150 at ff                   18.5
+**Column, stack bench**
+read stack against its keeper, bitline at vdd/2        at least 5 at ss            10.12
+keeper against 16 off branches, bitline at 0.95 vdd    at least 10 at ff                   9,220
+read wordline to rd, sigma of 30 samples (ps)          at most 37 at ss            21.7
 **Cell, snm bench**
 hold SNM, worst of 100 samples, 1.7 V 105 C (mV)       at least 200        624.3
 **Power-down, sleep bench, whole macro**
-supply current, data retained (uA)                     at most 4 at ff,    0.080   0.077   0.376
+supply current, data retained (uA)                     at most 4 at ff,    0.077   0.074   0.390
                                                        stretch 2
-last cycle against the one before (%)                  at most 5           1.1     0.99    0.25
+last cycle against the one before (%)                  at most 5           1.17    1.22    1.29
 bits lost over power-down and wake-up                  0 at ff             0       0       0
 rd of the last reads held until rel falls (bits)       0                   0       0       0
-wake-up to the first correct read (ns)                 at most 25          16.4    16.8    16.1
-supply inrush, largest wake step (mA)                  at most 10, each    7.34    5.75    7.72
+wake-up to the first correct read (ns)                 at most 25          16.3    16.6    16.1
+supply inrush, largest wake step (mA)                  at most 10, each    6.52    5.21    6.82
                                                        step at most 8.5
 **Header, hdr bench, 10 pF load**
-inrush of the wake steps (mA)                          at most 10          7.69    6.21    7.12
+inrush of the wake steps (mA)                          at most 10          6.84    5.82    6.06
 **Model, model bench**
-write-to-read, model against transistors (%)           at most 15 at tt    9.69    10.44
-write-to-read of the model (ns)                        at most 2.0 at ss   1.129   1.562
-read wordline to half bitline, bypass (ns)             at most 0.35 at ss  0.227   0.273
+write-to-read, model against transistors (%)           at most 15 at tt,   3.37    4.21
+                                                       5 at tt and ss
+write-to-read of the model (ns)                        at most 2.0 at ss   1.290   1.635
+read wordline to half bitline, bypass (ns)             at most 0.35 at ss  0.287   0.337
 **Sequencer, Icarus and the stock flow (no corner)**
 sequencer bench around the model, failures             0                   0
 outputs unknown after reset                            0                   0
@@ -183,12 +194,13 @@ clock-gating hold at the root OR gate (ns)             at least 0          0.066
 inputs that the clk pin drives                         exactly 1           1
 =====================================================  ==================  ======  ======  ======
 
-The wtr figures at tt and ff are not judged: tt comes from the model bench's own run of the wtr
-deck in the same CI run, and ff from ``make curves`` (``signoff sim signoff/mrf.toml wtr --corner
-ff --at vdd=1.7,1.8,1.9``, at 1.9 V). The sequencer's figures are logic and Liberty results, not
-transistor ones: the sequencer bench runs the model at its default tt delays, and the flow times
-the routed netlist with its extracted wiring at the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty
-(the kit has no ss view at 1.7 V).
+The wtr figures at tt and ff are not judged: they come from ``make curves`` (``signoff sim
+signoff/mrf.toml wtr --corner C --at vdd=1.7,1.8,1.9``, at 1.8 and 1.9 V). The wtr deck also
+writes a 1 with the data at 0.2 ns after the edge, the latest time, which leaves the least time for
+the data to settle and gives the setup margin of the deck. The sequencer's figures are logic and
+Liberty results, not transistor ones: the sequencer bench runs the model at its default tt delays,
+and the flow times the routed netlist with its extracted wiring at the kit's ss_n40C_1v60 and
+ff_n40C_1v95 Liberty (the kit has no ss view at 1.7 V).
 
 The drawn half column alone, from ``signoff run signoff/halfcol.toml`` in the same CI run, with
 the kit's standard cells also taken from their extraction:
@@ -196,59 +208,79 @@ the kit's standard cells also taken from their extraction:
 ==============================================  ==================================================
 Figure                                          Value
 ==============================================  ==================================================
-area                                            449.5 um\ :sup:`2`, 8.5 x 52.9 um
-DRC, KLayout deck and Magic's full rules        no violation (antenna rules not run)
-LVS against ``netlist/mrf_halfcol.spice``       184 transistors and 64 ports match
-write data to rd at ss (ns)                     1.861, limit 2.0
+area                                            430.8 um\ :sup:`2`, 8.5 x 50.7 um
+DRC, KLayout deck and Magic's full rules        no violation (antenna rules not run), also in the
+                                                three-column array
+LVS against ``netlist/mrf_halfcol.spice``       184 transistors and 64 ports match (array: 552
+                                                and 80)
+write data at the clock edge to rd at ss (ns)   1.751, limit 2.0, project row 1.85
+write data at 0.2 ns to rd at ss (ns)           1.521
 ==============================================  ==================================================
 
 Mismatch
 ~~~~~~~~
 
-The wtr and droop rows run three fixed-seed mismatch samples in CI, and the snm row a hundred.
-The whole-macro pattern ran under two fixed-seed samples at ss and at ff (``make mismatch``, outside
-CI) on the same netlists. Each sample loads the kit's mismatch models with its own fixed seed.
+The wtr and droop rows run three fixed-seed mismatch samples in CI, the stack bench thirty and the
+snm row a hundred. The whole-macro pattern ran under two fixed-seed samples at ss and at ff
+(``make mismatch``, outside CI, 103.5 CPU minutes for the four runs) on the same netlists, before
+the gate driver of header segment 1 went to L 0.7 (the pattern keeps the header on). Each sample
+loads the kit's mismatch models with its own fixed seed.
 
 ==============================================  ============  ===========  ========  =============
 Figure                                          Limit         Corner       Worst     Run
 ==============================================  ============  ===========  ========  =============
-write data to rd, 3 samples (ns)                2.0           ss           1.762     CI
-column reads and clear, 3 samples (bits)        0             ss           0         CI
-bitline droop, 3 samples (mV)                   150           ff           1.66      CI
-bitline dip of a written row, 3 samples (mV)    150           ff           60.7      CI
+write data to rd, 3 samples (ns)                2.0           ss           1.717      CI
+column reads and clear, 3 samples (bits)        0             ss           0          CI
+bitline fall below vvdd, 3 samples (mV)         150           ff           0.548     CI
+bitline dip of a written row, 3 samples (mV)    150           ff           133.9     CI
+bitline fall in a clear, 3 samples (mV)         150           ff           20.1       CI
+read wordline to rd, sigma of 30 samples (ps)   37            ss           21.7       CI
 hold SNM, 100 samples (mV)                      200           1.7 V 105 C  624.3     CI
 pattern read back wrong, 2 samples (bits)       0             ss, ff       0         make mismatch
 cells checked by the pattern, 2 samples         256           ss, ff       256       make mismatch
-setup margin, 2 samples (ps)                    100           ss           314.3     make mismatch
-setup margin, 2 samples (ps)                    100           ff           114.1     make mismatch
+setup margin, 2 samples (ps)                    100           ss           276.2     make mismatch
+setup margin, 2 samples (ps)                    100           ff           154.9     make mismatch
 ==============================================  ============  ===========  ========  =============
 
 Crossings of process, supply and temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The block benches ran once at each crossing below (``make crossings``, outside CI) on the same
-netlists and the extracted half column. The last two rows set the MIM capacitors' corner against
-the transistors' corner. The SNM column is the nominal cell, without mismatch.
+The block benches ran once at each crossing below (``make crossings``, outside CI, 52.2 CPU
+minutes with the whole-macro sleep run) on the same netlists and the extracted half column. The
+last two rows set the MIM capacitors' and resistors' corner against the transistors' corner. The
+SNM column is the nominal cell, without mismatch. The hdr column was rerun after the gate driver of
+header segment 1 went to L 0.7 (``signoff sim sweeps/mrf_sweeps.toml hdr --corner C``); the other
+benches do not switch the header. Every row is met. The header's largest inrush is 8.31 mA at
+ff 1.9 V -40 C.
 
-============  ============  =====  ======  ======  ======  ======  ======  ======  ======
-Crossing      Process       vdd V  Temp C  wtr ns  Errors  Droop   Dip mV  hdr mA  SNM mV
-                                                                   mV
-============  ============  =====  ======  ======  ======  ======  ======  ======  ======
-Limit                                      2.0     0       150     150     10      200
-ff_1v7_hot    ff            1.7    105     1.175   0       1.61    61.6    6.30    634.6
-ff_1v9_cold   ff            1.9    -40     0.882   0       1.55    50.4    9.37    735.1
-ss_1v7_hot    ss            1.7    105     1.766   0       2.10    80.4    5.92    681.9
-sf_1v7_cold   sf            1.7    -40     1.412   0       1.92    59.8    6.39    581.9
-fs_1v7_cold   fs            1.7    -40     1.406   0       1.63    42.2    7.57    748.7
-sf_1v9_hot    sf            1.9    105     1.141   0       2.00    70.7    7.68    669.6
-fs_1v9_hot    fs            1.9    105     1.210   0       1.79    71.7    6.86    720.4
-ff_cap_high   ff, MIM high  1.9    105     0.989   0       1.63    62.4    7.93    677.3
-ss_cap_low    ss, MIM low   1.7    -40     1.744   0       1.97    55.6    6.01    665.3
-============  ============  =====  ======  ======  ======  ======  ======  ======  ======
+============  ============  =====  ======  ======  ======  ======  ======  ======  ======  ======
+Crossing      Process       vdd V  Temp C  wtr ns  Errors  Fall    Dip mV  Clear   hdr mA  SNM mV
+                                                           mV              mV
+============  ============  =====  ======  ======  ======  ======  ======  ======  ======  ======
+Limit                                      2.0     0       150     150     150     10      200
+ff_1v7_hot    ff            1.7    105     1.276   0       -0.09   108.3   10.7    5.39    634.6
+ff_1v9_cold   ff            1.9    -40     1.014   0       -0.16   128.1   24.1    8.31    735.1
+ss_1v7_hot    ss            1.7    105     1.825   0       -2.81   75.1    0.4     5.25    681.9
+sf_1v7_cold   sf            1.7    -40     1.432   0       -0.60   86.6    4.1     6.00    581.9
+fs_1v7_cold   fs            1.7    -40     1.434   0       -0.93   63.0    -0.4    6.84    748.7
+sf_1v9_hot    sf            1.9    105     1.286   0       0.42    116.9   18.1    6.73    669.6
+fs_1v9_hot    fs            1.9    105     1.316   0       -1.55   99.2    0.5     5.85    720.4
+ff_cap_high   ff, MIM high  1.9    105     1.173   0       0.29    108.3   9.0     6.80    677.3
+ss_cap_low    ss, MIM low   1.7    -40     1.679   0       -1.21   66.8    0.2     5.61    665.3
+============  ============  =====  ======  ======  ======  ======  ======  ======  ======  ======
+
+The keeper rows hold at every crossing: the stack carries at least 9.6 times the keeper's current
+(sf 1.9 V 105 C) and the keeper at least 4,400 times the leakage of 16 off branches. The wtr deck's
+setup margin is smallest at ff 1.9 V -40 C, 125.2 ps, where the RC is 19 % shorter than at ff
+105 C while the gates are faster too. The slowest write-to-read is ss 1.7 V 105 C, 1.825 ns with the
+kit's cells from their netlists: the RC is 22 % longer there than at ss -40 C, and the phase opens
+later. The half column's own configuration, with the kit's cells from their extraction, was not run
+at that crossing.
 
 The whole-macro sleep bench at ff 1.9 V -40 C, where the header's inrush is largest, met every
-row: sleep current 0.075 uA, no bit lost, wake-up 16.0 ns, largest wake step 8.29 mA (limit 8.5),
-settled within 1.0 %.
+row once segment 1's gate driver went to L 0.7 (``signoff sim sweeps/mrf_sweeps.toml sleep --corner
+ff_1v9_cold``): sleep current 0.072 uA, no bit lost, wake-up 15.9 ns, largest wake step 7.44 mA
+(limit 8.5), settled within 1.2 %. Before that change it peaked at 8.72 mA in the second step.
 
 .. image:: wtr_supply.png
    :alt: write-to-read against corner and supply
@@ -265,43 +297,43 @@ sweeps/schematic.toml wtr`` (``make curves``).
 ===================================================  ==========  =========  ========
 Figure at ss                                         Schematic   Extracted  Limit
 ===================================================  ==========  =========  ========
-write data to rd, same phase (ns)                    1.374       1.744      2.0
-column reads and clear, wrong (bits)                 0           0          0
+write data at the clock edge to rd (ns)              1.437        1.708      2.0
+column reads and clear, wrong (bits)                 0            0          0
 ===================================================  ==========  =========  ========
 
 The droop bench sets its initial conditions on the extracted half column's own node names, so it
 runs on the extracted layout only. The whole-macro benches were not rerun on the schematic after
-the half column was drawn. The figures from before, on the first-cut wire estimates, are in the
-design notes.
+the half column was drawn.
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model's write-to-read is the sum of its stages, each characterised by a block bench at the
-corner (``model`` bench, section "Using the model and the netlists"). The transistors' figure is the
-whole-column wtr deck on the extracted half column at the same corner, run by the same bench.
+corner (``model`` bench, section "Using the model and the netlists"). Every block bench takes vvdd
+through the same one-column share of the header as the wtr deck, and the bitline stage comes from
+the column with its drawn half. The transistors' figure is the whole-column wtr deck on the
+extracted half column at the same corner, run by the same bench, with the write data at the clock
+edge in both.
 
 ==========================================  ========  ========  ==========
 Figure                                      tt        ss        Limit
 ==========================================  ========  ========  ==========
-clk to ph_a, phase replica (ns)             0.635     0.823
-ph_a to the read wordline (ns)              0.178     0.227
-read wordline to half bitline, bypass (ns)  0.227     0.273     0.35 at ss
-half bitline to rd, drawn latch (ns)        0.289     0.439
-write-to-read, model (ns)                   1.129     1.562     2.0 at ss
-write-to-read, transistors (ns)             1.250     1.744
-model against transistors (%)               9.69      10.44     15 at tt
+clk to ph_a, RC phase delay (ns)            0.607     0.747
+ph_a to the read wordline (ns)              0.184     0.238
+read wordline to half bitline, bypass (ns)  0.287     0.337     0.35 at ss
+half bitline to rd, drawn latch (ns)        0.212     0.313
+write-to-read, model (ns)                   1.290     1.635     2.0 at ss
+write-to-read, transistors (ns)             1.335     1.707
+model against transistors (%)               3.37      4.21      15 at tt,
+                                                                5 at tt
+                                                                and ss
 ==========================================  ========  ========  ==========
 
-The model's write-to-read is the later of the written data (pin to wd, 0.331 and 0.446 ns) and
-the phase plus wordline, then the bitline and the latch, less the 0.2 ns launch. Fault F2 (the
-keeper at minimum length) moves the bitline stage at ss to 0.366 ns and the model's write-to-read
-to 1.727 ns, so it fails the bitline row but not the write-to-read row.
-
-Every stage of the model reads 5 to 17 % fast, because the block benches take vvdd from an ideal
-source while the wtr deck feeds the column through its share of the header, and because the read
-stack's bench uses schematic cells, whose bitline junctions are a quarter smaller than the drawn
-ones. The gap is left in the figure rather than corrected with a factor (model notes).
+Every stage of the model still reads a few percent fast, the latch stage most. In the wtr deck the
+phase generator, the drivers and the column share one header share, so vvdd sits 45 to 75 mV low
+through the read, while each block deck loads its share with its own block alone (model notes).
+Fault F2 (the keeper at minimum length) moves the bitline stage at ss to 0.424 ns and the model's
+write-to-read to 1.755 ns, so it fails the bitline row but not the write-to-read row.
 
 Sleep current by block
 ----------------------
@@ -316,10 +348,9 @@ each corner (ff_100C_1v95 for ff), with the energy of the OR gate's clk input at
 =========================================  =======  =======  =======  =========
 Share (nA)                                 tt       ss       ff       Budget
 =========================================  =======  =======  =======  =========
-transistors, whole macro (extracted)       73.3     71.2     80.2
-sequencer, leakage (Liberty estimate)      0.10     0.06     287.6
-sequencer, clock input (Liberty estimate)  6.2      5.4      8.4
-total, ``idd_ua``                          79.7     76.7     376.2    4,000
+transistors, whole macro (extracted)       71.0     69.0     93.8
+sequencer (Liberty estimate)               6.3      5.5      296.0
+total, ``idd_ua``                          77.4     74.5     389.8    4,000
 =========================================  =======  =======  =======  =========
 
 The transistors' share was split by block once, at ff on the schematic before the half column
@@ -333,10 +364,11 @@ whole stays at a fifth of the 2 uA stretch row.
 Area
 ----
 
-Only the half column is drawn. It measures 8.5 x 52.9 um (449.5 um\ :sup:`2`), 56.2 um\ :sup:`2`
+Only the half column is drawn. It measures 8.5 x 50.7 um (430.8 um\ :sup:`2`), 53.8 um\ :sup:`2`
 a bit, of which the 8.2 x 4.65 um cell is 38.1 um\ :sup:`2`. The 32 half columns of the array
-come to about 14,400 um\ :sup:`2` before the drivers, the phase generator, the header and the
-sequencer, which are not drawn. The picture is ``make plot`` from ``make layout``.
+come to about 13,800 um\ :sup:`2` before the drivers, the phase generator, the header and the
+sequencer, which are not drawn. Three half columns abut at the 8.2 um pitch with no DRC error
+(``mrf_halfcol_x3``, 1,261.9 um\ :sup:`2`). The picture is ``make plot`` from ``make layout``.
 
 .. image:: mrf_halfcol_layout.png
    :alt: the drawn half column
@@ -355,8 +387,9 @@ sequencer and its cell list come from ``flow/run.sh``.
 
 The logic view is ``model/mrf_model.sv``, a real-number SystemVerilog model with the pins of the
 macro and ``rtl/mrf_seq.sv`` inside it. Every delay, current and energy is a parameter, and its
-defaults are the tt figures of the model bench. For another corner, take the parameter file that
-the model bench writes into its run folder, ``mrf_model_parameters.svh`` (``signoff sim
+defaults are the tt figures of the model bench before the phase generator and the latch were
+redesigned; the sequencer bench runs on them. For the present design at any corner, take the
+parameter file that the model bench writes into its run folder, ``mrf_model_parameters.svh`` (``signoff sim
 signoff/mrf.toml model --corner ss``), and compile with it::
 
     iverilog -g2012 -o sim.vvp build/signoff/mrf.sim.model/spec/model/ss/mrf_model_parameters.svh \
@@ -365,6 +398,6 @@ signoff/mrf.toml model --corner ss``), and compile with it::
 with the model instantiated as ``mrf_model #(`MODEL_PARAMETERS) dut (...)``. The model holds the
 array in ``mem``, the phases in ``ph_a`` and ``ph_b``, the half bitlines in ``bl_a_top`` and its
 siblings, the supply current in ``idd_ma`` and the energy in ``energy_pj``. It does not simulate
-the sag of vvdd, so its write-to-read reads 10 % fast against the transistors (below), and its
+the sag of vvdd, so its write-to-read reads a few percent fast against the transistors, and its
 sleep current leaves out the sequencer's cells. ``verif/`` holds the sequencer's self-checking
 bench around it.

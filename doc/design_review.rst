@@ -335,7 +335,7 @@ the sequencer, three abutted copies of the half column). Then the revised plan w
      - high
      - The row is timed from data at the clock edge and ``clk_to_rd_ns`` is printed; cycle 6 keeps
        the latest launch for the setup margin. The phase and the latch were redesigned (write-to-read
-       notes): 1.733 ns at ss.
+       notes): 1.751 ns at ss in CI.
      - ``write_to_read`` and the project row ``write_to_read_ceiling`` (1.85 ns) in
        signoff/halfcol.toml, ``write_to_read`` in signoff/mrf.toml.
    * - 31

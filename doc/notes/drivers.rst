@@ -45,7 +45,8 @@ Phase generator
 
 Edges at the first write cycle of the wtr testbench, after the rising clk edge, with the data
 launched at the edge (``signoff sim signoff/halfcol.toml wtr --corner C``, extracted half column,
-waveforms read from the run's raw file):
+waveforms read from the run's raw file, before port B's resistor and segment 1's gate driver
+changed; CI gives rd_a at 1,751 ps at ss with both):
 
 ======================================  ==========  ==========
 Edge (50 % unless noted)                ss          ff

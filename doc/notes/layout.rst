@@ -187,7 +187,7 @@ mrf_halfcol_x3.wiring_fF  same                                                  
 drc                       same                                                             no violation in either cell
 lvs                       same                                                             184 devices and 64 ports match
                                                                                            (array 552 devices and 80 ports)
-wtr.delay_ns              ``signoff sim signoff/halfcol.toml wtr --corner ss``     ss      1.733 ns
+wtr.delay_ns              ``signoff sim signoff/halfcol.toml wtr --corner ss``     ss      1.733 ns (1.751 in CI, after the header change)
 wtr.clk_to_rd_ns          same                                                     ss      1.732 ns
 wtr.delay_late_ns         same                                                     ss      1.520 ns
 wtr.setup_ps              same                                                     ss      282.7 ps

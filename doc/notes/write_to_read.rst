@@ -29,7 +29,11 @@ rd_a                                2,111 ps       1,733 ps
 ==================================  =============  =============
 
 "Before" is the design at the start of this work, with the route in place and the data at the
-edge. The phase now opens 204 ps earlier, and the latch with the route takes 335 ps from the half
+edge. "After" was run before port B's delay resistor went to 10 um and segment 1's gate driver to
+L 0.7. With both, the CI run gives 1.751 ns (``signoff run signoff/halfcol.toml``); the same deck
+with the L 0.5 driver gives 1.740 ns. The deck starts its header share from rest, and the slower
+gate of segment 1 costs these 12 ps in it, which we take to be that gate still settling in the
+first cycles, since the header is static once awake. This was not traced further. The phase now opens 204 ps earlier, and the latch with the route takes 335 ps from the half
 bitline to rd instead of 525 ps. The bitline stage is 358 ps, 16 ps more than before, from the
 larger set pfets and the matched wire on bl_top.
 
