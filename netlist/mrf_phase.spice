@@ -8,10 +8,10 @@ xclkbuf clk vss vss vvdd vvdd clk_e sky130_fd_sc_hd__buf_1
 * The inputs change up to 0.2 ns after their clock edge at every corner, so the wordlines must wait
 * a fixed time, not one that scales with the gates. A chain of gates standing for that window
 * put the wordlines at 1.24 ns at ss to keep 100 ps of setup at ff. Each phase therefore waits on
-* an RC of an n-diffusion resistor and an nfet gate: the resistor's +0.14 %/K offsets its
-* high-resistance corner at ss -40 C, so the RC reaches half the supply 0.19 to 0.21 ns after the gate at
-* ss and at ff alike. Only the gates around it scale. The gate is gated by its run latch, so
-* neither delay toggles while the phases are off.
+* an RC of an n-diffusion resistor and an nfet gate. The resistor's +0.14 %/K offsets its
+* high-resistance corner at ss -40 C, so the RC reaches half the supply 0.19 to 0.21 ns after its
+* gate at ss and at ff alike, and only the gates around it scale. The gate ahead of each RC takes
+* its port's run latch, so neither delay toggles while the phases are off.
 xrepin_a clk run_a vss vss vvdd vvdd rep_a_in sky130_fd_sc_hd__nand2_2
 xrepin_b clk run_b vss vss vvdd vvdd rep_b_in sky130_fd_sc_hd__and2_2
 xdelay_a rep_a_in dl_a vss sky130_fd_pr__res_generic_nd w=0.42 l=13
